@@ -1,0 +1,64 @@
+import pytest
+
+from pewtank import pa
+
+
+def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8):
+    """A fake amplifier: efficiency peaks at best_cap, power and peak rise with duty code."""
+    calls = []
+
+    def run(duty, cap):
+        calls.append((duty, cap))
+        return pa.Result(
+            duty_code=duty, cap_code=cap, vdd=vdd,
+            pout_dbm=15 + 0.15 * duty - 0.1 * (cap - best_cap) ** 2,
+            drain_efficiency_pct=60 - 2.0 * (cap - best_cap) ** 2 - 0.1 * duty,
+            vds_peak_v=(peak_at_8 + peak_per_code * (duty - 8)) * vdd / pa.PEAK_SUPPLY,
+            pdc_vdd_mw=50, pdc_vddpa_mw=80, h2_rejection_db=30,
+            duty_g=0.19 + 0.019 * duty,
+        )
+    return run, calls
+
+
+@pytest.mark.parametrize("best_cap", [2, 3, 5, 6])
+def test_trim_finds_cap_and_duty(best_cap):
+    run, calls = landscape(best_cap)
+    trim = pa.Trim(run, 1.8)
+    chosen = trim.search()
+    assert len(calls) <= pa.TRIM_RUNS
+    assert len(set(calls)) == len(calls)
+    assert chosen.cap_code == best_cap
+    assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
+    # peak 4.7 V at code 8 and 0.06 V a code: code 11 reaches 4.88 V, code 12 would reach 4.94 V
+    assert chosen.duty_code == 11
+
+
+def test_trim_steps_duty_down_when_peak_is_high():
+    run, calls = landscape(4, peak_at_8=5.1)
+    chosen = pa.Trim(run, 1.8).search()
+    assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
+    assert chosen.duty_code == 4
+    assert len(calls) <= pa.TRIM_RUNS
+
+
+def test_trim_keeps_lowest_peak_when_nothing_is_feasible():
+    run, _ = landscape(4, peak_at_8=7.0, peak_per_code=0.01)
+    trim = pa.Trim(run, 1.8)
+    chosen = trim.search()
+    assert chosen.peak_at(pa.PEAK_SUPPLY) > pa.PEAK_TARGET
+    at_cap = [r for r in trim.results.values() if r.cap_code == chosen.cap_code]
+    assert chosen.vds_peak_v == min(r.vds_peak_v for r in at_cap)
+
+
+def test_trim_scales_peak_from_a_low_supply():
+    run, _ = landscape(4, vdd=1.71)
+    chosen = pa.Trim(run, 1.71).search()
+    assert chosen.vds_peak_v * pa.PEAK_SUPPLY / 1.71 <= pa.PEAK_TARGET
+    assert chosen.duty_code == 11
+
+
+@pytest.mark.parametrize("points, top", [([(2, 50), (4, 58), (6, 52)], 4 + 2 / 14),
+                                          ([(6, 52), (2, 50), (4, 58)], 4 + 2 / 14),
+                                          ([(2, 58), (4, 50), (6, 52)], 2)])
+def test_vertex(points, top):
+    assert pa.vertex(points) == pytest.approx(top, abs=0.01)
