@@ -7,10 +7,13 @@ pewtank duty bench: duty code 0 to 15 at the switch gate, cap code 4
 .param hold=40n
 
 * SUPPLIES
+* pad, bond wire and package
 Vvdd vdd_src 0 {vdd}
-Rvdd vdd_src vdd 0.1
+Rvdd vdd_src vdd_bond 0.1
+Lvdd vdd_bond vdd 0.5n
 Vvddpa vddpa_src 0 {vddpa}
-Rvddpa vddpa_src vddpa 0.05
+Rvddpa vddpa_src vddpa_bond 0.05
+Lvddpa vddpa_bond vddpa 0.5n
 
 * CLOCK AND ENABLE
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})

@@ -35,10 +35,13 @@ pewtank whole circuit, duty code {duty}, cap code {cap}
 .include {root}/spice/pewtank.spice
 
 * SUPPLIES
+* pad, bond wire and package
 Vvdd vdd_src 0 {vdd}
-Rvdd vdd_src vdd 0.1
+Rvdd vdd_src vdd_bond 0.1
+Lvdd vdd_bond vdd 0.5n
 Vvddpa vddpa_src 0 {vddpa}
-Rvddpa vddpa_src vddpa 0.05
+Rvddpa vddpa_src vddpa_bond 0.05
+Lvddpa vddpa_bond vddpa 0.5n
 
 * CLOCK, ENABLE AND CODES
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {half:.6e} {period:.6e})
@@ -52,19 +55,19 @@ Rload rfout 0 {load}
 
 .options method=gear maxord=2
 .tran 1p {stop:.6e}
-.save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd) v(vddpa) i(vvdd) i(vvddpa)
+.save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {wave} v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd) v(vddpa) i(vvdd) i(vvddpa)
+wrdata {wave} v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa)
 quit
 .endc
 .end
 """
 
-VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd)", "v(vddpa)", "i(vvdd)", "i(vvddpa)"]
+VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)"]
 
 
 @dataclass
@@ -142,8 +145,8 @@ def figures(data, duty, cap, vdd):
     stop = start + MEASURED_PERIODS * PERIOD
     first = measure.harmonic_power(time, data["v(rfout)"], F0, 1, start, MEASURED_PERIODS, LOAD)
     second = measure.harmonic_power(time, data["v(rfout)"], F0, 2, start, MEASURED_PERIODS, LOAD)
-    pdc_vdd = measure.supply_power(time, data["v(vdd)"], -data["i(vvdd)"], start, stop)
-    pdc_vddpa = measure.supply_power(time, data["v(vddpa)"], -data["i(vvddpa)"], start, stop)
+    pdc_vdd = measure.supply_power(time, data["v(vdd_src)"], -data["i(vvdd)"], start, stop)
+    pdc_vddpa = measure.supply_power(time, data["v(vddpa_src)"], -data["i(vvddpa)"], start, stop)
     if pdc_vdd <= 0 or pdc_vddpa <= 0:
         raise SystemExit(f"pa: a supply delivers no power (VDD {pdc_vdd} W, VDDPA {pdc_vddpa} W)")
     duties = measure.duty_per_period(time, data["v(xpa.xcore.g)"], vdd / 2, start, PERIOD,

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it. Each
+finding below is kept with the run or test that now covers it. Findings R1 to R10
+come from the first review of the plan, and S1 to S3 from a second reading of the
+plan and the specification. Nothing in either review was simulated by the reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A clock stopped high kept the switch on until an averaging guard tripped, so the
+       choke current grew to about 0.43 A and put X and SW near 10 V.
+     - high
+     - On-time limiter in ``pt_duty`` that ends a pulse 300 to 700 ps into it and holds
+       P low until the clock input falls.
+     - ``dutygen`` bench, row ``limiter_ontime`` (schematic, every corner). The
+       whole-circuit stopped-clock bench is not built yet and is listed in
+       ``signoff/pending``.
+   * - R2
+     - The choke and C_DC feed resonance (about 240 MHz) overshoots X's mean when EN
+       rises, and kicks X when EN falls, so the peak V_ds passes 5 V.
+     - high
+     - RC soft start and stop on a starving device shared by the starved path.
+     - ``pa`` bench at every corner at 1.89 V, where EN rises inside the run and the
+       peak is taken over the whole run (row ``vds_peak``). The EN-falling bench is
+       not built yet and is listed.
+   * - R3
+     - Codes trimmed at 1.71 V give about 5.4 V at 1.89 V, and the 1.89 V row
+       re-trimmed, so it never judged the corner's own codes.
+     - high
+     - The trim runs at the corner's own supply with the peak scaled to 1.89 V. At
+       another supply the bench simulates the codes trimmed at the corner's supply.
+     - ``pa`` bench (row ``vds_peak``). Its log prints the trim runs and the codes,
+       which equal those of the same corner's nominal run. Trim logic has unit tests.
+   * - R4
+     - L and C_ds raise SW above X by 1/(1 - w^2 L C_ds), 1.19 at a 2 pF switch.
+     - high
+     - Switch sized for C_ds at most 0.85 pF with drain wiring.
+     - ``switch`` bench, row ``switch_cds``; ``vds_peak`` row.
+   * - R5
+     - An off bank unit keeps 30 to 40 % of its capacitance, so a 2 pF bank could not
+       take out the high MIM corner.
+     - medium
+     - Bank span of at least 3.0 pF with an LSB of about 0.45 pF, C_P reduced by the
+       bank's midpoint, bank loss in the budget.
+     - ``capbank`` bench, rows ``capbank_span``, ``capbank_q`` and
+       ``capbank_monotonic`` at every corner. The ``pa`` log prints the drain
+       efficiency at three cap codes at every corner.
+   * - R6
+     - Floating bank nodes went to -0.5 to -0.7 V and forward biased the bank
+       switches' drain junctions.
+     - medium
+     - Floating nodes biased to VDD.
+     - ``capbank`` bench, row ``capbank_float_min`` (X driven from -0.9 to 4.65 V at
+       codes 0 and 7, every corner).
+   * - R7
+     - A closed-form model has no error bound once the trim moves D with the chip's
+       fixed L.
+     - medium
+     - Verilog-A switch model in a deck with the real passive network.
+     - Not built yet: the model and its ``model_agreement`` row are listed in
+       ``signoff/pending``.
+   * - R8
+     - The switch's gate charge and the C_ds discharge at turn-on were missing from
+       the budgets.
+     - medium
+     - Budgets recomputed for the smaller switch; ``pa`` prints VDD and VDDPA power
+       apart.
+     - ``final`` bench at ss_hot, rows ``gate_rise`` and ``gate_fall``; ``switch``
+       bench prints the gate charge; ``pa`` prints both supplies.
+   * - R9
+     - At ss a runt pulse at code 0 left the duty measure void, and codes 14 and 15
+       could tie on A's edge.
+     - medium
+     - A period in which G never crosses VDD/2 counts as duty 0. The fixed path is
+       faster than code 15.
+     - ``duty`` bench at every corner and over 20 seeds. Unit tests of the duty
+       measure on a runt pulse and on pulses of known width.
+   * - R10
+     - A whole sign-off run took about 30 minutes at schematic speed, twice that
+       extracted.
+     - medium
+     - Direct trim of at most 6 runs. Each bench sets its minutes.
+     - ``make signoff`` prints the time of each bench after each run.
+   * - S1
+     - The limiter and the soft start open the switch while coil L carries current,
+       so SW rings above X and can pass 5 V when the clock stops high at ff_cold.
+     - high
+     - The rule for the next duty generator: after a limiter trip, G falls over about
+       0.5 ns, and at start and stop G's height is ramped instead of its pulse width.
+     - Not built yet. The stopped-clock and EN benches, which hold v(SW) to 5.0 V at
+       1.89 V, are listed in ``signoff/pending``.
+   * - S2
+     - Counting a missing pulse as duty 0 let the lowest-duty row pass with no code
+       between 0 and 0.34.
+     - medium
+     - ``duty_min`` is taken only over codes that pulse in every measured period,
+       and a project row bounds the largest duty step that touches 0.30 to 0.45.
+     - Unit tests of the duty summary; row ``duty_step`` at every corner and over 20
+       seeds.
+   * - S3
+     - The duty bench read codes during the soft start, which hides a high minimum
+       duty and a backward step.
+     - medium
+     - The bench holds code 0 with EN high for 40 ns before stepping the codes.
+     - Row ``duty_settled``: the ramp node may move by at most 1 % of VDD after the
+       first reading.
