@@ -67,6 +67,15 @@ quit
 .end
 """
 
+# the same ngspice settings as the sign-off decks get
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)"]
 
 
@@ -128,6 +137,7 @@ def simulate(folder, duty, cap, vdd):
                        load=LOAD, stop=stop, wave=wave.name)
     text = text.replace("{vdd}", f"{vdd}")
     deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
