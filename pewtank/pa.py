@@ -25,7 +25,8 @@ TRIM_RUNS = 6
 DUTY_CODES = range(16)
 CAP_CODES = range(8)
 DUTY_PER_CODE = 0.019    # tt slope of the duty generator, for the first guess only
-DUTY_GOAL = 0.40
+DUTY_GOAL = 0.45         # first guess; the peak limit then sets the duty
+EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
 
 DECK = """\
 pewtank whole circuit, duty code {duty}, cap code {cap}
@@ -180,9 +181,10 @@ def figures(data, duty, cap, vdd):
 class Trim:
     """Direct search of both codes on whole-circuit runs, at most TRIM_RUNS of them.
 
-    The cap code is the vertex of a parabola through the drain efficiency at three
-    cap codes. The duty code then climbs or falls toward the most output power
-    whose peak V_ds, scaled to PEAK_SUPPLY, stays at or below PEAK_TARGET.
+    The cap code is the vertex of a parabola through the output power at three cap
+    codes, among codes whose drain efficiency clears EFFICIENCY_FLOOR. The duty code
+    then climbs or falls toward the most output power whose peak V_ds, scaled to
+    PEAK_SUPPLY, stays at or below PEAK_TARGET.
     """
 
     def __init__(self, run, vdd, budget=TRIM_RUNS):
@@ -202,7 +204,8 @@ class Trim:
         return self.budget - len(self.results)
 
     def feasible(self, result):
-        return result.peak_at(PEAK_SUPPLY) <= PEAK_TARGET
+        return (result.peak_at(PEAK_SUPPLY) <= PEAK_TARGET
+                and result.drain_efficiency_pct >= EFFICIENCY_FLOOR)
 
     def search(self):
         first = self.at(8, 4)
@@ -210,7 +213,12 @@ class Trim:
 
         # cap code
         trio = [self.at(duty, cap) for cap in (2, 4, 6)]
-        cap = clamp(round(vertex([(r.cap_code, r.drain_efficiency_pct) for r in trio])), CAP_CODES)
+        usable = [r for r in trio if r.drain_efficiency_pct >= EFFICIENCY_FLOOR]
+        if len(usable) == 3:
+            cap = clamp(round(vertex([(r.cap_code, r.pout_dbm) for r in trio])), CAP_CODES)
+        else:
+            cap = (max(usable, key=lambda r: r.pout_dbm) if usable
+                   else max(trio, key=lambda r: r.drain_efficiency_pct)).cap_code
         current = self.at(duty, cap)
 
         # duty code
@@ -230,13 +238,17 @@ class Trim:
         return math.floor(margin / slope)
 
     def peak_slope(self, cap):
-        """Scaled peak rise per duty code, from two runs at this cap code or from the closed form."""
-        runs = sorted((r for r in self.results.values() if r.cap_code == cap), key=lambda r: r.duty_code)
-        if len(runs) >= 2 and runs[-1].duty_code != runs[0].duty_code:
-            rise = runs[-1].peak_at(PEAK_SUPPLY) - runs[0].peak_at(PEAK_SUPPLY)
-            slope = rise / (runs[-1].duty_code - runs[0].duty_code)
-            if slope > 0.01:
-                return slope
+        """Scaled peak rise per duty code: from two runs at this cap code, else at any
+        cap code, else from the closed form."""
+        for caps in ([cap], CAP_CODES):
+            for each in caps:
+                runs = sorted((r for r in self.results.values() if r.cap_code == each),
+                              key=lambda r: r.duty_code)
+                if len(runs) >= 2 and runs[-1].duty_code != runs[0].duty_code:
+                    rise = runs[-1].peak_at(PEAK_SUPPLY) - runs[0].peak_at(PEAK_SUPPLY)
+                    slope = rise / (runs[-1].duty_code - runs[0].duty_code)
+                    if slope > 0.01:
+                        return slope
         low = synthesize(DUTY_GOAL - 0.01, PEAK_SUPPLY, F0, 5, r_load=LOAD).v_sw_peak
         high = synthesize(DUTY_GOAL + 0.01, PEAK_SUPPLY, F0, 5, r_load=LOAD).v_sw_peak
         return (high - low) / 0.02 * DUTY_PER_CODE

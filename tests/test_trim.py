@@ -3,8 +3,9 @@ import pytest
 from pewtank import pa
 
 
-def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8):
-    """A fake amplifier: efficiency peaks at best_cap, power and peak rise with duty code."""
+def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8, efficient_cap=None):
+    """A fake amplifier: power peaks at best_cap, efficiency at efficient_cap, peak rises with duty."""
+    efficient_cap = best_cap if efficient_cap is None else efficient_cap
     calls = []
 
     def run(duty, cap):
@@ -12,7 +13,7 @@ def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8):
         return pa.Result(
             duty_code=duty, cap_code=cap, vdd=vdd,
             pout_dbm=15 + 0.15 * duty - 0.1 * (cap - best_cap) ** 2,
-            drain_efficiency_pct=60 - 2.0 * (cap - best_cap) ** 2 - 0.1 * duty,
+            drain_efficiency_pct=60 - 2.0 * (cap - efficient_cap) ** 2 - 0.1 * duty,
             vds_peak_v=(peak_at_8 + peak_per_code * (duty - 8)) * vdd / pa.PEAK_SUPPLY,
             pdc_vdd_mw=50, pdc_vddpa_mw=80, h2_rejection_db=30,
             duty_g=0.19 + 0.019 * duty,
@@ -31,6 +32,20 @@ def test_trim_finds_cap_and_duty(best_cap):
     assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
     # peak 4.7 V at code 8 and 0.06 V a code: code 11 reaches 4.88 V, code 12 would reach 4.94 V
     assert chosen.duty_code == 11
+
+
+def test_trim_prefers_power_to_efficiency():
+    run, _ = landscape(5, efficient_cap=3)
+    chosen = pa.Trim(run, 1.8).search()
+    assert chosen.cap_code == 5
+    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+
+
+def test_trim_keeps_the_efficiency_floor():
+    run, _ = landscape(6, efficient_cap=1)
+    chosen = pa.Trim(run, 1.8).search()
+    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+    assert chosen.cap_code == 4
 
 
 def test_trim_steps_duty_down_when_peak_is_high():
