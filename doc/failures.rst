@@ -28,3 +28,19 @@ Driver and switch
 - **A failed measurement kept an old value.** The driver bench now sets every
   measured value to a sentinel before its meas and prints a note instead of a
   figure when a period is not measured.
+
+Trim and tuning
+---------------
+
+- **Trimming the cap code for the best drain efficiency cost the output power.** In
+  whole-circuit runs at tt with duty code 13 and the first-cut duty generator
+  (schematic, cap codes 0 to 7), drain efficiency peaked at 67 % near cap codes 1 and
+  2, where the output power was only 15.5 to 15.9 dBm and the peak V_ds was highest.
+  Output power peaked at 16.3 dBm near codes 4 and 5 with 54 to 60 % efficiency.
+  The trim now takes the cap code of the most output power among codes whose drain
+  efficiency clears 40 %, then sets the duty code against the peak. The
+  efficiency row's limit of 30 % keeps its margin.
+- **C_P of the plan left the tank detuned.** With the bank at about 5.8 pF at its
+  midpoint, the tank's 3.25 pF first guess put the drain efficiency at 20 to 49 % over
+  cap codes 2 to 6 at tt. C_P is now 1.7 pF, the closed form's C_P + C less the
+  bank's midpoint and the wiring at X and RFOUT.
