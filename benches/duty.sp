@@ -42,7 +42,8 @@ Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtan
 Rload rfout 0 50
 
 .options method=gear maxord=2
-.tran 1p {hold+15*segment}
+* 2 ps is also the largest step
+.tran 2p {hold+15*segment}
 .save v(xpa.xcore.g) v(xpa.xcore.xduty.ramp)
 .control
 set num_threads=1

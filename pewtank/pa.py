@@ -20,7 +20,7 @@ LOAD = 50.0
 SETTLE = 30e-9           # EN rises at t = 0; soft start and feed resonance settle inside this
 MEASURED_PERIODS = 12
 PEAK_SUPPLY = 1.89       # the peak row is judged at this supply
-PEAK_TARGET = 4.9        # trim keeps the peak, scaled to PEAK_SUPPLY, at or below this
+PEAK_TARGET = 4.75       # trim keeps the peak, scaled to PEAK_SUPPLY, at or below this
 TRIM_RUNS = 6
 DUTY_CODES = range(16)
 CAP_CODES = range(8)
@@ -55,7 +55,8 @@ Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtan
 Rload rfout 0 {load}
 
 .options method=gear maxord=2
-.tran 1p {stop:.6e}
+* 2 ps is also the largest step; 1 ps moved no figure by more than 0.3 % at twice the time
+.tran 2p {stop:.6e}
 .save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa)
 .control
 set num_threads=1
@@ -146,7 +147,6 @@ def simulate(folder, duty, cap, vdd):
     if status.returncode != 0:
         raise SystemExit(f"pa: ngspice failed on {deck.name} (exit {status.returncode}), see {log.name}")
     data = measure.read_wrdata(wave, VECTORS)
-    wave.unlink()
     return figures(data, duty, cap, vdd)
 
 

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from pewtank import pa
@@ -21,6 +23,10 @@ def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8, efficient_ca
     return run, calls
 
 
+def highest_feasible_code(peak_at_8=4.7, peak_per_code=0.06):
+    return 8 + math.floor((pa.PEAK_TARGET - peak_at_8) / peak_per_code + 1e-9)
+
+
 @pytest.mark.parametrize("best_cap", [2, 3, 5, 6])
 def test_trim_finds_cap_and_duty(best_cap):
     run, calls = landscape(best_cap)
@@ -30,8 +36,7 @@ def test_trim_finds_cap_and_duty(best_cap):
     assert len(set(calls)) == len(calls)
     assert chosen.cap_code == best_cap
     assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
-    # peak 4.7 V at code 8 and 0.06 V a code: code 11 reaches 4.88 V, code 12 would reach 4.94 V
-    assert chosen.duty_code == 11
+    assert chosen.duty_code == highest_feasible_code()
 
 
 def test_trim_prefers_power_to_efficiency():
@@ -52,7 +57,7 @@ def test_trim_steps_duty_down_when_peak_is_high():
     run, calls = landscape(4, peak_at_8=5.1)
     chosen = pa.Trim(run, 1.8).search()
     assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
-    assert chosen.duty_code == 4
+    assert chosen.duty_code == highest_feasible_code(peak_at_8=5.1)
     assert len(calls) <= pa.TRIM_RUNS
 
 
@@ -69,7 +74,7 @@ def test_trim_scales_peak_from_a_low_supply():
     run, _ = landscape(4, vdd=1.71)
     chosen = pa.Trim(run, 1.71).search()
     assert chosen.vds_peak_v * pa.PEAK_SUPPLY / 1.71 <= pa.PEAK_TARGET
-    assert chosen.duty_code == 11
+    assert chosen.duty_code == highest_feasible_code()
 
 
 @pytest.mark.parametrize("points, top", [([(2, 50), (4, 58), (6, 52)], 4 + 2 / 14),
