@@ -20,7 +20,9 @@ LOAD = 50.0
 SETTLE = 30e-9           # EN rises at t = 0; soft start and feed resonance settle inside this
 MEASURED_PERIODS = 12
 PEAK_SUPPLY = 1.89       # the peak row is judged at this supply
-PEAK_TARGET = 4.75       # trim keeps the peak, scaled to PEAK_SUPPLY, at or below this
+PEAK_TARGET = 4.75       # search keeps the peak, scaled to PEAK_SUPPLY, at or below this
+CHECK_TARGET = 4.9       # the chosen codes, simulated at PEAK_SUPPLY, keep their peak at or below this
+MAX_DUTY_STEP = 3        # peak against duty code is far from linear at the ends of the range
 TRIM_RUNS = 6
 DUTY_CODES = range(16)
 CAP_CODES = range(8)
@@ -158,8 +160,11 @@ def figures(data, duty, cap, vdd):
     second = measure.harmonic_power(time, data["v(rfout)"], F0, 2, start, MEASURED_PERIODS, LOAD)
     pdc_vdd = measure.supply_power(time, data["v(vdd_src)"], -data["i(vvdd)"], start, stop)
     pdc_vddpa = measure.supply_power(time, data["v(vddpa_src)"], -data["i(vvddpa)"], start, stop)
-    if pdc_vdd <= 0 or pdc_vddpa <= 0:
-        raise SystemExit(f"pa: a supply delivers no power (VDD {pdc_vdd} W, VDDPA {pdc_vddpa} W)")
+    if pdc_vdd <= 0:
+        raise SystemExit(f"pa: the driver supply delivers no power ({pdc_vdd} W)")
+
+    # a code that swallows every pulse leaves VDDPA idle; the trim then sees no efficiency
+    idle = pdc_vddpa < 1e-4
     duties = measure.duty_per_period(time, data["v(xpa.xcore.g)"], vdd / 2, start, PERIOD,
                                      MEASURED_PERIODS)
     return Result(
@@ -167,7 +172,7 @@ def figures(data, duty, cap, vdd):
         cap_code=cap,
         vdd=vdd,
         pout_dbm=measure.dbm(first),
-        drain_efficiency_pct=100 * first / pdc_vddpa,
+        drain_efficiency_pct=0.0 if idle else 100 * first / pdc_vddpa,
         vds_peak_v=measure.peak(time, data["v(xpa.sw)"]),
         pdc_vdd_mw=1e3 * pdc_vdd,
         pdc_vddpa_mw=1e3 * pdc_vddpa,
@@ -184,14 +189,19 @@ class Trim:
     The cap code is the vertex of a parabola through the output power at three cap
     codes, among codes whose drain efficiency clears EFFICIENCY_FLOOR. The duty code
     then climbs or falls toward the most output power whose peak V_ds, scaled to
-    PEAK_SUPPLY, stays at or below PEAK_TARGET.
+    PEAK_SUPPLY, stays at or below PEAK_TARGET. Where the corner's supply is below
+    PEAK_SUPPLY, the last run simulates the chosen codes at PEAK_SUPPLY, because the
+    peak grows faster than the supply, and the duty code steps down if that run
+    breaks CHECK_TARGET.
     """
 
-    def __init__(self, run, vdd, budget=TRIM_RUNS):
+    def __init__(self, run, vdd, budget=TRIM_RUNS, check=None):
         self.run = run
         self.vdd = vdd
-        self.budget = budget
+        self.check = check
+        self.budget = budget - (1 if check else 0)
         self.results = {}
+        self.checks = {}
 
     def at(self, duty, cap):
         if (duty, cap) not in self.results:
@@ -209,7 +219,9 @@ class Trim:
 
     def search(self):
         first = self.at(8, 4)
-        duty = clamp(8 + round((DUTY_GOAL - first.duty_g) / DUTY_PER_CODE), DUTY_CODES)
+        toward_goal = round((DUTY_GOAL - first.duty_g) / DUTY_PER_CODE)
+        under_peak = math.floor((PEAK_TARGET - first.peak_at(PEAK_SUPPLY)) / self.peak_slope(4))
+        duty = clamp(8 + min(toward_goal, under_peak), DUTY_CODES)
 
         # cap code
         trio = [self.at(duty, cap) for cap in (2, 4, 6)]
@@ -228,14 +240,26 @@ class Trim:
             if step == 0 or (target, cap) in self.results or target == current.duty_code:
                 break
             current = self.at(target, cap)
-        return self.choice(cap)
+        chosen = self.choice(cap)
+        if self.check is None:
+            return chosen
+
+        # the chosen codes at PEAK_SUPPLY
+        high = self.check(chosen.duty_code, cap)
+        self.checks[chosen.duty_code, cap] = high
+        excess = high.vds_peak_v - CHECK_TARGET
+        if excess <= 0:
+            return chosen
+        down = min(MAX_DUTY_STEP, max(1, math.ceil(excess / self.peak_slope(cap))))
+        duty = clamp(chosen.duty_code - down, DUTY_CODES)
+        return self.results.get((duty, cap)) or self.run(duty, cap)
 
     def duty_step(self, result):
         slope = self.peak_slope(result.cap_code)
         margin = PEAK_TARGET - result.peak_at(PEAK_SUPPLY)
         if margin < 0:
-            return min(-1, math.floor(margin / slope))
-        return math.floor(margin / slope)
+            return max(-MAX_DUTY_STEP, min(-1, math.floor(margin / slope)))
+        return min(MAX_DUTY_STEP, math.floor(margin / slope))
 
     def peak_slope(self, cap):
         """Scaled peak rise per duty code: from two runs at this cap code, else at any
@@ -284,17 +308,25 @@ def main():
     bench_vdd = float(os.environ["SIGNOFF_VDD"])
     own_vdd = corner_supply(corner)
 
-    trim = Trim(lambda duty, cap: simulate(folder, duty, cap, own_vdd), own_vdd)
+    check = None
+    if own_vdd < PEAK_SUPPLY - 1e-6:
+        check = lambda duty, cap: simulate(folder, duty, cap, PEAK_SUPPLY)
+    trim = Trim(lambda duty, cap: simulate(folder, duty, cap, own_vdd), own_vdd, check=check)
     chosen = trim.search()
-    for result in sorted(trim.results.values(), key=lambda r: (r.cap_code, r.duty_code)):
-        print(f"# trim run: duty code {result.duty_code}, cap code {result.cap_code}, "
+    runs = list(trim.results.values()) + list(trim.checks.values())
+    for result in sorted(runs, key=lambda r: (r.vdd, r.cap_code, r.duty_code)):
+        print(f"# trim run at {result.vdd} V: duty code {result.duty_code}, cap code {result.cap_code}, "
               f"{result.pout_dbm:.2f} dBm, {result.drain_efficiency_pct:.1f} %, "
               f"peak {result.vds_peak_v:.3f} V ({result.peak_at(PEAK_SUPPLY):.3f} V scaled)")
     print(f"# trimmed at {own_vdd} V: duty code {chosen.duty_code}, cap code {chosen.cap_code}")
 
     # the row's supply judges the codes trimmed at the corner's own supply
     if abs(bench_vdd - own_vdd) > 1e-6:
-        chosen = simulate(folder, chosen.duty_code, chosen.cap_code, bench_vdd)
+        codes = (chosen.duty_code, chosen.cap_code)
+        if abs(bench_vdd - PEAK_SUPPLY) < 1e-6 and codes in trim.checks:
+            chosen = trim.checks[codes]
+        else:
+            chosen = simulate(folder, *codes, bench_vdd)
 
     print(f"pout_dbm = {chosen.pout_dbm:.4f}")
     print(f"drain_efficiency_pct = {chosen.drain_efficiency_pct:.3f}")
@@ -307,7 +339,7 @@ def main():
     print(f"duty_code = {chosen.duty_code}")
     print(f"cap_code = {chosen.cap_code}")
     print(f"duty_g = {chosen.duty_g:.4f}")
-    print(f"trim_runs = {len(trim.results)}")
+    print(f"trim_runs = {len(runs)}")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,28 @@ def test_trim_scales_peak_from_a_low_supply():
                                           ([(2, 58), (4, 50), (6, 52)], 2)])
 def test_vertex(points, top):
     assert pa.vertex(points) == pytest.approx(top, abs=0.01)
+
+
+def test_check_at_high_supply_steps_duty_down():
+    run, calls = landscape(4, vdd=1.71)
+
+    def check(duty, cap):
+        # the peak at 1.89 V sits 0.3 V above the linear scaling of the 1.71 V run
+        result = run(duty, cap)
+        return pa.Result(**{**result.__dict__, "vdd": pa.PEAK_SUPPLY,
+                            "vds_peak_v": result.peak_at(pa.PEAK_SUPPLY) + 0.3})
+
+    trim = pa.Trim(run, 1.71, check=check)
+    chosen = trim.search()
+    checked = next(iter(trim.checks.values()))
+    assert checked.vds_peak_v > pa.CHECK_TARGET
+    assert chosen.duty_code < checked.duty_code
+    assert len(trim.results) + len(trim.checks) <= pa.TRIM_RUNS
+
+
+def test_check_that_passes_keeps_the_codes():
+    run, _ = landscape(4, vdd=1.71)
+    check = lambda duty, cap: pa.Result(**{**run(duty, cap).__dict__, "vdd": pa.PEAK_SUPPLY})
+    trim = pa.Trim(run, 1.71, check=check)
+    chosen = trim.search()
+    assert (chosen.duty_code, chosen.cap_code) in trim.checks
