@@ -1,7 +1,7 @@
 .subckt pt_tank RFOUT X VSS
 
 * C_DC, 16 units of 30 x 30 um, about 29 pF
-* 3.3 ohm at 2.4 GHz, and with the 15 nH choke a feed resonance near 240 MHz
+* 2.3 ohm at 2.4 GHz, and with the 15 nH choke a feed resonance near 240 MHz
 Xcdc0 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcdc1 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcdc2 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
