@@ -59,13 +59,13 @@ Rload rfout 0 {load}
 .options method=gear maxord=2
 * 2 ps is also the largest step; 1 ps moved no figure by more than 0.3 % at twice the time
 .tran 2p {stop:.6e}
-.save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa)
+.save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa) {floating}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {wave} v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa)
+wrdata {wave} v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa) {floating}
 quit
 .endc
 .end
@@ -80,7 +80,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)"]
+FLOATING = [f"v(xpa.xcore.xbank.{node})" for node in ("f0", "f1a", "f1b", "f2a", "f2b", "f2c", "f2d")]
+VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)",
+           *FLOATING]
 
 
 @dataclass
@@ -95,6 +97,7 @@ class Result:
     pdc_vddpa_mw: float
     h2_rejection_db: float
     duty_g: float
+    bank_float_min_v: float = 0.0
 
     @property
     def pdc_total_mw(self):
@@ -138,7 +141,7 @@ def simulate(folder, duty, cap, vdd):
     text = DECK.format(duty=duty, cap=cap, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, vddpa=vdd,
                        half=PERIOD / 2 - 30e-12, period=PERIOD, codes=code_sources(duty, cap),
-                       load=LOAD, stop=stop, wave=wave.name)
+                       load=LOAD, stop=stop, wave=wave.name, floating=" ".join(FLOATING))
     text = text.replace("{vdd}", f"{vdd}")
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -178,6 +181,7 @@ def figures(data, duty, cap, vdd):
         pdc_vddpa_mw=1e3 * pdc_vddpa,
         h2_rejection_db=10 * math.log10(first / second) if second > 0 else 200.0,
         duty_g=sum(duties) / len(duties),
+        bank_float_min_v=min(-measure.peak(time, -data[node]) for node in FLOATING),
     )
 
 
@@ -339,6 +343,7 @@ def main():
     print(f"duty_code = {chosen.duty_code}")
     print(f"cap_code = {chosen.cap_code}")
     print(f"duty_g = {chosen.duty_g:.4f}")
+    print(f"bank_float_min_v = {chosen.bank_float_min_v:.4f}")
     print(f"trim_runs = {len(runs)}")
 
 
