@@ -60,7 +60,9 @@ plan and the specification. Nothing in either review was simulated by the review
      - medium
      - Floating nodes biased to VDD.
      - ``capbank`` bench, row ``capbank_float_min`` (X driven from -0.9 to 4.65 V at
-       codes 0 and 7, every corner).
+       codes 0 and 7, every corner). ``pa`` bench, rows ``bank_float_min`` and
+       ``bank_float_min_high``: every floating node of the trimmed whole circuit over
+       the whole run, at every corner and at 1.89 V.
    * - R7
      - A closed-form model has no error bound once the trim moves D with the chip's
        fixed L.
