@@ -283,10 +283,13 @@ class Trim:
 
     def choice(self, cap):
         runs = [r for r in self.results.values() if r.cap_code == cap]
-        feasible = [r for r in runs if self.feasible(r)]
+        alive = [r for r in runs if r.drain_efficiency_pct >= EFFICIENCY_FLOOR]
+        feasible = [r for r in alive if self.feasible(r)]
         if feasible:
             return max(feasible, key=lambda r: r.pout_dbm)
-        return min(runs, key=lambda r: r.peak_at(PEAK_SUPPLY))
+        if alive:
+            return min(alive, key=lambda r: r.peak_at(PEAK_SUPPLY))
+        return max(runs, key=lambda r: r.pout_dbm)
 
 
 def clamp(code, codes):

@@ -107,3 +107,17 @@ def test_check_that_passes_keeps_the_codes():
     trim = pa.Trim(run, 1.71, check=check)
     chosen = trim.search()
     assert (chosen.duty_code, chosen.cap_code) in trim.checks
+
+
+def test_trim_never_chooses_a_code_without_pulses():
+    live, _ = landscape(4, peak_at_8=7.0, peak_per_code=0.01)
+
+    def run(duty, cap):
+        result = live(duty, cap)
+        if duty < 6:
+            return pa.Result(**{**result.__dict__, "pout_dbm": -100.0, "drain_efficiency_pct": 0.0,
+                                "vds_peak_v": 1.8})
+        return result
+
+    chosen = pa.Trim(run, 1.8).search()
+    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
