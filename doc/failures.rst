@@ -44,3 +44,34 @@ Trim and tuning
   midpoint, the tank's 3.25 pF first guess put the drain efficiency at 20 to 49 % over
   cap codes 2 to 6 at tt. C_P is now 1.7 pF, the closed form's C_P + C less the
   bank's midpoint and the wiring at X and RFOUT.
+
+Whole circuit
+-------------
+
+- **The trim's peak scaled with the supply underestimated the 1.89 V peak.** At tt
+  the codes chosen for 4.90 V scaled from 1.80 V gave 5.06 V when simulated at
+  1.89 V, and at ss_cold 4.61 V scaled from 1.71 V gave 5.20 V, because the duty at
+  G grows with the supply and the start-up transient grows with it. The search now
+  aims at 4.75 V scaled, and where the corner's supply is below 1.89 V its last run
+  simulates the chosen codes at 1.89 V and steps the duty code down if that run
+  passes 4.9 V.
+- **The start-up transient sets the whole-run peak.** At ff_cold and 1.89 V with
+  duty code 9 and cap code 4, the peak of v(SW) reached 5.82 V during start-up
+  against a settled 5.36 V, and even duty code 0 reached 5.15 to 5.4 V. The soft
+  start of the first-cut duty generator widens the pulse from nothing to its coded
+  width in about 4 ns at ff_cold and 6 ns at tt, far faster than the 240 MHz feed
+  resonance settles. The trim then chases the start-up peak down to the lowest
+  codes. Not fixed yet: the soft start and its ramp are being reworked, and the
+  rows that miss because of it are listed in ``signoff/pending``.
+- **The duty generator drifts after EN rises.** At ff_cold and 1.89 V with duty
+  code 0, the duty at G falls from 0.21 to 0.09 over 30 ns even with an ideal supply,
+  and at ss_cold with duty code 8 every third pulse is lost once the VDD bond wire
+  (0.5 nH against the driver's 43 pF) is in the bench. With an ideal VDD the same
+  ss_cold code gives a steady 0.35. Not fixed yet, listed with the soft start.
+- **A trim run without pulses stopped the bench.** A code that swallowed every pulse
+  left VDDPA idle, and the bench exited on the zero supply power. Such a run now
+  reads as zero drain efficiency, so the trim never chooses it and steps the duty
+  code up.
+- **1 ps time steps doubled the run time.** ngspice takes the transient's print step
+  as its largest step, so ``.tran 1p`` forced 36,000 points in a 35 ns run (94 s
+  at tt). At 2 ps every figure moved by less than 0.3 % and the run took 44 s.

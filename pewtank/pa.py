@@ -223,9 +223,12 @@ class Trim:
 
     def search(self):
         first = self.at(8, 4)
-        toward_goal = round((DUTY_GOAL - first.duty_g) / DUTY_PER_CODE)
-        under_peak = math.floor((PEAK_TARGET - first.peak_at(PEAK_SUPPLY)) / self.peak_slope(4))
-        duty = clamp(8 + min(toward_goal, under_peak), DUTY_CODES)
+        step = round((DUTY_GOAL - first.duty_g) / DUTY_PER_CODE)
+
+        # a run that lost its pulses has only a start-up peak, which says nothing of the code
+        if first.drain_efficiency_pct >= EFFICIENCY_FLOOR:
+            step = min(step, math.floor((PEAK_TARGET - first.peak_at(PEAK_SUPPLY)) / self.peak_slope(4)))
+        duty = clamp(8 + step, DUTY_CODES)
 
         # cap code
         trio = [self.at(duty, cap) for cap in (2, 4, 6)]

@@ -121,3 +121,19 @@ def test_trim_never_chooses_a_code_without_pulses():
 
     chosen = pa.Trim(run, 1.8).search()
     assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+
+
+def test_first_guess_ignores_the_peak_of_a_run_without_pulses():
+    live, _ = landscape(4)
+
+    def run(duty, cap):
+        result = live(duty, cap)
+        if (duty, cap) == (8, 4):
+            # pulses lost after start-up: little power, a high start-up peak
+            return pa.Result(**{**result.__dict__, "pout_dbm": 6.0, "drain_efficiency_pct": 16.0,
+                                "vds_peak_v": 5.4 * 1.8 / pa.PEAK_SUPPLY, "duty_g": 0.2})
+        return result
+
+    trim = pa.Trim(run, 1.8)
+    trim.search()
+    assert (15, 4) in trim.results
