@@ -28,7 +28,7 @@ Q_P = 5. ``make design`` prints it.
      -
    * - output power
      - 69.1 mW (18.40 dBm)
-     - RESULT_POUT
+     - 43 mW (16.33 dBm) at tt after trim
    * - L
      - 0.347 nH
      - 0.347 nH, Q 30 (``pt_coil``)
@@ -43,7 +43,7 @@ Q_P = 5. ``make design`` prints it.
      - 1.7 pF MIM plus the bank (3.98 to 7.65 pF at tt)
    * - peak switch voltage
      - 4.43 V (4.65 V at 1.89 V)
-     - RESULT_PEAK
+     - 4.36 V at tt (4.83 V at 1.89 V) after trim
    * - switch voltage at turn-on
      - 2.13 V
      -
@@ -107,7 +107,102 @@ the total DC power and in the stretch figure of output over total DC power.
 Results
 -------
 
-RESULTS
+The trimmed whole circuit at each corner, from the ``pa`` bench of a sign-off run
+(schematic). The table of every row is in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (duty, cap)
+     - Duty at G
+     - Output power
+     - Drain efficiency
+     - VDD, VDDPA power
+     - Peak V_ds, whole run
+   * - tt, 1.80 V, 25 C
+     - 10, 4
+     - 0.442
+     - 16.33 dBm
+     - 60.9 %
+     - 67.4 mW, 70.6 mW
+     - 4.36 V (4.83 V at 1.89 V)
+   * - ss_cold, 1.71 V, -40 C
+     - 11, 2
+     - 0.361
+     - 14.56 dBm
+     - 61.7 %
+     - 57.7 mW, 46.4 mW
+     - 3.94 V (4.84 V at 1.89 V)
+   * - ss_hot, 1.71 V, 85 C
+     - 15, 2
+     - 0.431
+     - 14.48 dBm
+     - 55.1 %
+     - 58.8 mW, 51.0 mW
+     - 3.63 V (4.87 V at 1.89 V)
+   * - ff_cold, 1.89 V, -40 C
+     - 8, 4
+     - 0.423
+     - 16.73 dBm
+     - 71.8 %
+     - 77.1 mW, 65.5 mW
+     - 5.77 V
+
+At ff_cold the peak misses the 5.0 V row. The start-up transient of the present soft
+start sits 0.4 to 0.5 V above the settled peak at every code there, so no trim can
+meet the row until the soft start is reworked.
+
+Block figures (schematic, block benches at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - switch R_on (ohm)
+     - 2.15
+     - 1.99
+     - 3.04
+     - 1.47
+   * - switch C_ds with wiring (pF)
+     - 0.827
+     - 0.829
+     - 0.836
+     - 0.817
+   * - switch gate charge (pC)
+     - 5.67
+     - 5.17
+     - 5.13
+     - 6.19
+   * - G rise, fall, 20 to 80 % (ps)
+     - 33.8, 28.9
+     - 38.7, 30.3
+     - 38.5, 35.2
+     - 29.3, 21.5
+   * - driver VDD power at duty 0.40 (mW)
+     - 63.6
+     - 54.4
+     - 55.7
+     - 70.8
+   * - bank capacitance, code 0 to 7 (pF)
+     - 3.98 to 7.65
+     - 4.37 to 8.60
+     - 4.39 to 8.57
+     - 3.57 to 6.76
+   * - bank Q, lowest code
+     - 35.9
+     - 34.6
+     - 22.8
+     - 58.8
+   * - limiter on-time, clock stopped high (ns)
+     - 0.466
+     - 0.662
+     - 0.662
+     - 0.337
 
 Plots
 -----

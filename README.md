@@ -28,7 +28,33 @@ Ratio", Section II) at D = 0.40 with the 50 ohm load as R.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice runs of the schematic, with estimated wire loads and
+junction areas, made by `signoff run signoff/pewtank.toml` (benches `pa` and `duty`;
+`build/signoff/pewtank/spec/values.csv` marks each as schematic). No block is drawn
+yet, so no figure comes from an extracted layout, and the model is not built yet.
+Each `pa` figure is taken at the codes that the trim chose at the corner's own
+supply, and the peak row simulates those codes at 1.89 V.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| output power (dBm) | at least 16 at tt, 14 elsewhere | 16.33 | 14.56 | 14.48 | 16.73 |
+| drain efficiency (%) | at least 30 | 60.9 | 61.7 | 55.1 | 71.8 |
+| peak V_ds at 1.89 V (V) | at most 5.0 | 4.83 | 4.84 | 4.87 | **5.77, missed** |
+| total DC power (mW) | at most 320 at tt | 138.0 | | | |
+| lowest duty at G | at most 0.30 | 0.261 | **0.330, missed** | 0.270 | 0.232 |
+| highest duty at G | at least 0.45 | 0.523 | 0.541 | 0.462 | 0.527 |
+| smallest duty step | at least 0 | 0 | **-0.106, missed** | 0 | 0.010 |
+| model against transistors (dB) | at most 0.5 | not built | not built | not built | not built |
+| output over total DC power (%), stretch | at least 30 at tt | 31.1 | | | |
+| second harmonic (dBc), stretch | at most -25 | -21.2 | -17.9 | -20.1 | -19.2 |
+| trimmed codes (duty, cap) | | 10, 4 | 11, 2 | 15, 2 | 8, 4 |
+| VDD and VDDPA power (mW) | | 67.4, 70.6 | 57.7, 46.4 | 58.8, 51.0 | 77.1, 65.5 |
+
+The fixed-seed mismatch run of the duty bench (20 seeds at tt) gives a lowest duty of
+0.138 to 0.279, a highest duty of 0.504 to 0.531 and a smallest step of 0 on every
+seed. The rows that are missed, and every part not built yet, are listed with their
+reasons in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the review table
+`doc/design_review.rst` and the record of design failures `doc/failures.rst`.
 
 ## Set-up
 
