@@ -75,7 +75,8 @@ The project needs these tools on the machine:
 
 Other targets: `make design` prints the closed-form design, `make switch`, `make final`,
 `make capbank`, `make dutygen` and `make duty` run one bench at `CORNER` (default tt),
-and `make corners` runs the trimmed whole circuit at every corner.
+`make corners` runs the trimmed whole circuit at every corner, and `make plots` redraws
+the datasheet plots from the run folders of a sign-off run (it also needs matplotlib).
 
 ## Pins
 
