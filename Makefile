@@ -32,6 +32,7 @@ $(BENCHES):
 
 # LONG RUNS
 corners:
+	mkdir -p build
 	for corner in tt ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) pa --corner $$corner; done | tee build/corners.log
 
 plots:
