@@ -199,9 +199,8 @@ class Trim:
     breaks CHECK_TARGET.
     """
 
-    def __init__(self, run, vdd, budget=TRIM_RUNS, check=None):
+    def __init__(self, run, budget=TRIM_RUNS, check=None):
         self.run = run
-        self.vdd = vdd
         self.check = check
         self.budget = budget - (1 if check else 0)
         self.results = {}
@@ -321,7 +320,7 @@ def main():
     check = None
     if own_vdd < PEAK_SUPPLY - 1e-6:
         check = lambda duty, cap: simulate(folder, duty, cap, PEAK_SUPPLY)
-    trim = Trim(lambda duty, cap: simulate(folder, duty, cap, own_vdd), own_vdd, check=check)
+    trim = Trim(lambda duty, cap: simulate(folder, duty, cap, own_vdd), check=check)
     chosen = trim.search()
     runs = list(trim.results.values()) + list(trim.checks.values())
     for result in sorted(runs, key=lambda r: (r.vdd, r.cap_code, r.duty_code)):

@@ -30,7 +30,7 @@ def highest_feasible_code(peak_at_8=4.7, peak_per_code=0.06):
 @pytest.mark.parametrize("best_cap", [2, 3, 5, 6])
 def test_trim_finds_cap_and_duty(best_cap):
     run, calls = landscape(best_cap)
-    trim = pa.Trim(run, 1.8)
+    trim = pa.Trim(run)
     chosen = trim.search()
     assert len(calls) <= pa.TRIM_RUNS
     assert len(set(calls)) == len(calls)
@@ -41,21 +41,21 @@ def test_trim_finds_cap_and_duty(best_cap):
 
 def test_trim_prefers_power_to_efficiency():
     run, _ = landscape(5, efficient_cap=3)
-    chosen = pa.Trim(run, 1.8).search()
+    chosen = pa.Trim(run).search()
     assert chosen.cap_code == 5
     assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
 
 
 def test_trim_keeps_the_efficiency_floor():
     run, _ = landscape(6, efficient_cap=1)
-    chosen = pa.Trim(run, 1.8).search()
+    chosen = pa.Trim(run).search()
     assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
     assert chosen.cap_code == 4
 
 
 def test_trim_steps_duty_down_when_peak_is_high():
     run, calls = landscape(4, peak_at_8=5.1)
-    chosen = pa.Trim(run, 1.8).search()
+    chosen = pa.Trim(run).search()
     assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
     assert chosen.duty_code == highest_feasible_code(peak_at_8=5.1)
     assert len(calls) <= pa.TRIM_RUNS
@@ -63,7 +63,7 @@ def test_trim_steps_duty_down_when_peak_is_high():
 
 def test_trim_keeps_lowest_peak_when_nothing_is_feasible():
     run, _ = landscape(4, peak_at_8=7.0, peak_per_code=0.01)
-    trim = pa.Trim(run, 1.8)
+    trim = pa.Trim(run)
     chosen = trim.search()
     assert chosen.peak_at(pa.PEAK_SUPPLY) > pa.PEAK_TARGET
     at_cap = [r for r in trim.results.values() if r.cap_code == chosen.cap_code]
@@ -72,7 +72,7 @@ def test_trim_keeps_lowest_peak_when_nothing_is_feasible():
 
 def test_trim_scales_peak_from_a_low_supply():
     run, _ = landscape(4, vdd=1.71)
-    chosen = pa.Trim(run, 1.71).search()
+    chosen = pa.Trim(run).search()
     assert chosen.vds_peak_v * pa.PEAK_SUPPLY / 1.71 <= pa.PEAK_TARGET
     assert chosen.duty_code == highest_feasible_code()
 
@@ -93,7 +93,7 @@ def test_check_at_high_supply_steps_duty_down():
         return pa.Result(**{**result.__dict__, "vdd": pa.PEAK_SUPPLY,
                             "vds_peak_v": result.peak_at(pa.PEAK_SUPPLY) + 0.3})
 
-    trim = pa.Trim(run, 1.71, check=check)
+    trim = pa.Trim(run, check=check)
     chosen = trim.search()
     checked = next(iter(trim.checks.values()))
     assert checked.vds_peak_v > pa.CHECK_TARGET
@@ -104,7 +104,7 @@ def test_check_at_high_supply_steps_duty_down():
 def test_check_that_passes_keeps_the_codes():
     run, _ = landscape(4, vdd=1.71)
     check = lambda duty, cap: pa.Result(**{**run(duty, cap).__dict__, "vdd": pa.PEAK_SUPPLY})
-    trim = pa.Trim(run, 1.71, check=check)
+    trim = pa.Trim(run, check=check)
     chosen = trim.search()
     assert (chosen.duty_code, chosen.cap_code) in trim.checks
 
@@ -119,7 +119,7 @@ def test_trim_never_chooses_a_code_without_pulses():
                                 "vds_peak_v": 1.8})
         return result
 
-    chosen = pa.Trim(run, 1.8).search()
+    chosen = pa.Trim(run).search()
     assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
 
 
@@ -134,6 +134,6 @@ def test_first_guess_ignores_the_peak_of_a_run_without_pulses():
                                 "vds_peak_v": 5.4 * 1.8 / pa.PEAK_SUPPLY, "duty_g": 0.2})
         return result
 
-    trim = pa.Trim(run, 1.8)
+    trim = pa.Trim(run)
     trim.search()
     assert (15, 4) in trim.results
