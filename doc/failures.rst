@@ -75,3 +75,14 @@ Whole circuit
 - **1 ps time steps doubled the run time.** ngspice takes the transient's print step
   as its largest step, so ``.tran 1p`` forced 36,000 points in a 35 ns run (94 s
   at tt). At 2 ps every figure moved by less than 0.3 % and the run took 44 s.
+- **The soft-start ramp moved the duty in both directions.** In the first-cut duty
+  generator the ramp drives the cascode between the starved node and its current
+  legs. As the ramp rises, the node under the cascode charges higher and must be
+  discharged first, so the duty rises and then falls with the ramp voltage, and the
+  ramp's slow tail (about 6 ns time constant) gives the steady drift seen above. A
+  rework that moved the soft start into a charge-pump delay lock, with a local 12 ohm
+  and 54 pF supply filter for the generator, removed the drift and the pulse skipping
+  in single whole-circuit runs, but left only the top four or five codes pulsing at G
+  at ss_cold and ss_hot and failed the output-power row at ss_cold (13.0 dBm), so it
+  was not taken. The lock's operating point shifted with small loads on the clock
+  nodes, which is where the next attempt has to start.
