@@ -3,8 +3,10 @@ CORNER ?= tt
 CONFIG = signoff/pewtank.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = switch final capbank dutygen duty
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 
-.PHONY: pa test pytest signoff design $(BENCHES) corners plots clean
+.PHONY: pa test pytest signoff layout design $(BENCHES) corners plots clean
 
 # MAIN JOB
 pa:
@@ -13,8 +15,17 @@ pa:
 design:
 	$(PYTHON) -m pewtank.synthesis --duty 0.40 --vdd 1.8 --load 50 --qp 5
 
+# LAYOUT
+# Each drawn block is one Magic script run in batch mode; it writes its GDS into build/layout.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	test -s $@
+
 # TESTS
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
