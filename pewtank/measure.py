@@ -1,4 +1,4 @@
-"""Waveform measurements of the benches: duty, harmonic power, peaks and supply power."""
+"""Waveform measurements of the benches: duty, harmonic power, peaks, edges and supply power."""
 
 import math
 
@@ -68,6 +68,26 @@ def peak(time, value, start=None, stop=None):
     return float(np.max(v))
 
 
+def peak_to_peak(time, value, start, stop):
+    _, v = _window(time, value, start, stop)
+    return float(np.max(v) - np.min(v))
+
+
+def mean_drift(time, value, start, period):
+    """Largest departure of the one-period mean from that of the first period.
+
+    The means are taken over every whole period from start to the end of the run.
+    """
+    count = int((time[-1] - start) / period + 1e-6)
+    if count < 2:
+        raise MeasureError(f"the run holds {count} whole periods after {start:.4g} s, too few for a drift")
+
+    # the last window may pass the end of the run by a rounding error
+    means = [mean(time, value, start + k * period, min(start + (k + 1) * period, time[-1]))
+             for k in range(count)]
+    return float(max(abs(m - means[0]) for m in means))
+
+
 def harmonic(time, value, frequency, order, start, periods):
     """Complex amplitude of one harmonic over whole periods of the carrier."""
     if periods < 1 or periods != int(periods):
@@ -91,6 +111,94 @@ def harmonic_power(time, value, frequency, order, start, periods, load):
 def supply_power(time, voltage, current, start, stop):
     """Average power delivered by a supply whose current flows out of its positive pin."""
     return mean(time, voltage * current, start, stop)
+
+
+# EDGES
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError(f"a waveform needs two equal columns of two samples or more, "
+                           f"not {time.shape} and {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform has a time column that does not rise")
+    return time, value
+
+
+def crossings(time, value, level):
+    """Interpolated times at which the signal rises through the level and falls through it."""
+    time, value = _checked(time, value)
+    above = value >= level
+    rising, falling = [], []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        a, b = value[k], value[k + 1]
+        at = float(time[k] + (level - a) / (b - a) * (time[k + 1] - time[k]))
+        (rising if b > a else falling).append(at)
+    return rising, falling
+
+
+def longest_high(time, value, level, start=None, stop=None):
+    """Longest continuous time that the signal spends at or above the level."""
+    time, value = _checked(time, value)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    t, v = _window(time, value, start, stop)
+    rising, falling = crossings(t, v, level)
+    edges = sorted([(at, True) for at in rising] + [(at, False) for at in falling])
+    longest = 0.0
+    since = start if v[0] >= level else None
+    for at, up in edges:
+        if up:
+            since = at
+        elif since is not None:
+            longest = max(longest, at - since)
+            since = None
+    if since is not None:
+        longest = max(longest, stop - since)
+    return longest
+
+
+def rise_time(time, value, low, high, start):
+    """Time from the first rise through low after start to the first rise through high after that."""
+    time, value = _checked(time, value)
+    if not low < high:
+        raise MeasureError(f"rise time needs low below high, not {low} and {high}")
+    t, v = _window(time, value, start, time[-1])
+    if v[0] >= low:
+        raise MeasureError(f"the signal is already at {v[0]:.4g}, above {low:.4g}, at {start:.4g} s")
+    begin = crossings(t, v, low)[0]
+    if not begin:
+        raise MeasureError(f"the signal never rises through {low:.4g}")
+    end = [at for at in crossings(t, v, high)[0] if at >= begin[0]]
+    if not end:
+        raise MeasureError(f"the signal never rises through {high:.4g}")
+    return end[0] - begin[0]
+
+
+def clock_stop(time, value, level):
+    """Start of the one long gap between clock edges, and the first rising edge after it.
+
+    The gap starts at a rising edge when the clock is held high and at a falling edge
+    when it is held low. It must be at least three times as long as any other gap.
+    """
+    rising, falling = crossings(time, value, level)
+    edges = np.array(sorted(rising + falling))
+    if len(edges) < 4:
+        raise MeasureError(f"the clock has {len(edges)} edges, too few to find a stop")
+    gaps = np.diff(edges)
+    order = np.argsort(gaps)
+    longest, next_longest = gaps[order[-1]], gaps[order[-2]]
+    if longest < 3 * next_longest:
+        raise MeasureError(f"the clock has no stop: its longest gap is {longest:.4g} s "
+                           f"against {next_longest:.4g} s")
+    gap = order[-1]
+    resume = [at for at in rising if at >= edges[gap + 1]]
+    if not resume:
+        raise MeasureError("the clock never rises again after its stop")
+    return float(edges[gap]), resume[0]
 
 
 # DUTY RATIO
@@ -122,18 +230,26 @@ def pulses_in_every_period(duties):
     return all(0 < duty < 1 for duty in duties)
 
 
+def spread(values):
+    if len(values) == 0:
+        raise MeasureError("a spread needs at least one value")
+    return float(max(values) - min(values))
+
+
 def duty_summary(codes, low=0.30, high=0.45):
     """Figures of a duty sweep from per-period duties of codes 0, 1, 2 ...
 
     codes is a list whose entry k holds the per-period duties of code k. The lowest
     duty is taken only over codes that pulse in every period, so codes that swallow
     their pulses cannot pass a lower bound. A code that lost a pulse counts with its
-    mean duty in the steps, so monotonicity is still judged on every code.
+    mean duty in the steps, so monotonicity is still judged on every code. The
+    spread is the largest difference between the periods of one pulsing code.
     """
     if len(codes) < 2:
         raise MeasureError("a duty sweep needs at least two codes")
     means = [float(np.mean(periods)) for periods in codes]
     pulsing = [mean_duty for mean_duty, periods in zip(means, codes) if pulses_in_every_period(periods)]
+    spreads = [spread(periods) for periods in codes if pulses_in_every_period(periods)]
     steps = [b - a for a, b in zip(means, means[1:])]
     in_range = [b - a for a, b in zip(means, means[1:]) if max(a, b) >= low and min(a, b) <= high]
     if not pulsing:
@@ -146,6 +262,7 @@ def duty_summary(codes, low=0.30, high=0.45):
         "step_min": min(steps),
         "step_max_in_range": max(in_range),
         "codes_pulsing": len(pulsing),
+        "spread_max": max(spreads),
         "means": means,
     }
 

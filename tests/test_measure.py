@@ -174,3 +174,151 @@ def test_read_wrdata_empty(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError, match="too few"):
         measure.read_wrdata(path, ["v(a)"])
+
+
+# EDGES
+
+def clock(stop_at=None, held=None, hold=10e-9, periods=60, edge=30e-12, high=1.8, step=2e-12):
+    """Bench clock with 30 ps edges; held 'high' or 'low' from period stop_at for hold."""
+    time = np.arange(0, periods * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((PERIOD / 2 + edge - phase) / edge, 0, 1)
+    value = high * np.minimum(up, down)
+    if stop_at is not None:
+        begin = stop_at * PERIOD
+        inside = (time >= begin) & (time < begin + hold)
+        if held == "high":
+            value[inside] = high * np.clip((time[inside] - begin) / edge, 0, 1)
+            after = (time >= begin + hold) & (time < begin + hold + PERIOD)
+            value[after] = high * np.clip(1 - (time[after] - begin - hold) / edge, 0, 1)
+        else:
+            inside = (time >= begin - PERIOD / 2 + edge) & (time < begin + hold)
+            value[inside] = 0.0
+    return time, value
+
+
+def test_crossings_of_known_edges():
+    time, value = clock(periods=3)
+    rising, falling = measure.crossings(time, value, 0.9)
+    assert rising == pytest.approx([15e-12, PERIOD + 15e-12, 2 * PERIOD + 15e-12], abs=0.5e-12)
+    assert falling == pytest.approx([k * PERIOD + PERIOD / 2 + 15e-12 for k in range(3)], abs=0.5e-12)
+
+
+def test_crossings_of_garbled_input_fail():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.crossings([0, 2e-12, 1e-12], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError, match="equal columns"):
+        measure.crossings([0, 1e-12, 2e-12], [0, 1], 0.5)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.crossings([0, 1e-12, 2e-12], [0, np.nan, 1], 0.5)
+
+
+def test_longest_high_finds_one_long_pulse():
+    time, value = pulse_train(0.4, periods=8, delay=0.1)
+    stretched = (time > 3 * PERIOD) & (time < 3 * PERIOD + 0.7e-9)
+    value = np.where(stretched, 1.8, value)
+    longest = measure.longest_high(time, value, 0.9)
+    assert longest == pytest.approx(0.7e-9, abs=2e-12)
+    assert measure.longest_high(*pulse_train(0.4, periods=8), 0.9) == pytest.approx(0.4 * PERIOD, abs=2e-12)
+
+
+def test_longest_high_is_not_the_low_time():
+    time, value = pulse_train(0.2, periods=6)
+    assert measure.longest_high(time, value, 0.9) == pytest.approx(0.2 * PERIOD, abs=2e-12)
+
+
+def test_longest_high_until_the_end_and_never():
+    time = np.linspace(0, 10e-9, 1001)
+    assert measure.longest_high(time, np.where(time > 6e-9, 1.8, 0.0), 0.9) == pytest.approx(4e-9, abs=2e-11)
+    assert measure.longest_high(time, np.zeros_like(time), 0.9) == 0.0
+
+
+def test_longest_high_in_a_window():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 2e-9) & (time < 7e-9), 1.8, 0.0)
+    assert measure.longest_high(time, value, 0.9, 5e-9, 10e-9) == pytest.approx(2e-9, abs=2e-11)
+
+
+@pytest.mark.parametrize("ramp", [20e-9, 40e-9])
+def test_rise_time_of_a_ramp(ramp):
+    time = np.linspace(0, 60e-9, 6001)
+    value = 1.8 * np.clip((time - 5e-9) / ramp, 0, 1)
+    assert measure.rise_time(time, value, 0.18, 1.62, 0) == pytest.approx(0.8 * ramp, abs=2e-11)
+
+
+def test_rise_time_ignores_a_fall():
+    time = np.linspace(0, 60e-9, 6001)
+    value = 1.8 * np.clip(1 - np.abs(time - 30e-9) / 20e-9, 0, 1)
+    assert measure.rise_time(time, value, 0.18, 1.62, 0) == pytest.approx(16e-9, abs=2e-11)
+
+
+def test_rise_time_without_a_rise_fails():
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(MeasureError, match="never rises through 1.62"):
+        measure.rise_time(time, 1.5 * np.clip(time / 20e-9, 0, 1), 0.18, 1.62, 0)
+    with pytest.raises(MeasureError, match="already"):
+        measure.rise_time(time, np.full_like(time, 1.8), 0.18, 1.62, 0)
+    with pytest.raises(MeasureError, match="below high"):
+        measure.rise_time(time, time, 1.62, 0.18, 0)
+
+
+@pytest.mark.parametrize("held", ["high", "low"])
+def test_clock_stop(held):
+    time, value = clock(stop_at=20, held=held)
+    stop, resume = measure.clock_stop(time, value, 0.9)
+    if held == "high":
+        assert stop == pytest.approx(20 * PERIOD + 15e-12, abs=1e-12)
+        assert resume == pytest.approx(20 * PERIOD + 10e-9 + PERIOD + 15e-12, abs=1e-12)
+    else:
+        assert stop == pytest.approx(19 * PERIOD + PERIOD / 2 + 15e-12, abs=1e-12)
+        assert resume == pytest.approx(20 * PERIOD + 10e-9 + 15e-12, abs=1e-12)
+
+
+def test_clock_without_a_stop_fails():
+    with pytest.raises(MeasureError, match="no stop"):
+        measure.clock_stop(*clock(), 0.9)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.clock_stop(*clock(periods=1), 0.9)
+
+
+def test_clock_that_never_resumes_fails():
+    time, value = clock(stop_at=40, held="high", hold=19.5 * PERIOD)
+    with pytest.raises(MeasureError, match="never rises again"):
+        measure.clock_stop(time, value, 0.9)
+
+
+# RIPPLE, DRIFT AND SPREAD
+
+def test_peak_to_peak_in_a_window():
+    time = np.linspace(0, 10e-9, 10001)
+    value = 1.8 + 0.05 * np.sin(2 * math.pi * 1.1e9 * time) + np.where(time < 2e-9, -0.5, 0)
+    assert measure.peak_to_peak(time, value, 3e-9, 10e-9) == pytest.approx(0.1, rel=1e-3)
+    assert measure.peak_to_peak(time, value, 0, 10e-9) == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mean_drift_of_a_late_step(sign):
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    ripple = 0.2 * np.sin(2 * math.pi * F0 * time)
+    value = 1.8 + ripple + sign * np.where(time > 14 * PERIOD, 0.03, 0.0)
+    assert measure.mean_drift(time, value, 2 * PERIOD, PERIOD) == pytest.approx(0.03, abs=1e-4)
+    assert measure.mean_drift(time, 1.8 + ripple, 2 * PERIOD, PERIOD) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_mean_drift_needs_two_periods():
+    time = np.arange(0, 3 * PERIOD, 1e-12)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.mean_drift(time, np.ones_like(time), 2 * PERIOD, PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_in_both_orders(order):
+    assert measure.spread([0.38, 0.41, 0.40][::order]) == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        measure.spread([])
+
+
+def test_summary_spread_skips_codes_without_pulses():
+    codes = [[0.0, 0.2, 0.0], [0.30, 0.33, 0.31], [0.36, 0.35, 0.36]]
+    assert measure.duty_summary(codes)["spread_max"] == pytest.approx(0.03)
