@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pewtank import measure
-from pewtank.synthesis import synthesize
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
@@ -17,18 +16,15 @@ LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
 F0 = 2.4e9
 PERIOD = 1 / F0
 LOAD = 50.0
-SETTLE = 30e-9           # EN rises at t = 0; soft start and feed resonance settle inside this
+SETTLE = 30e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
 MEASURED_PERIODS = 12
-PEAK_SUPPLY = 1.89       # the peak row is judged at this supply
-PEAK_TARGET = 4.75       # search keeps the peak, scaled to PEAK_SUPPLY, at or below this
-CHECK_TARGET = 4.9       # the chosen codes, simulated at PEAK_SUPPLY, keep their peak at or below this
-MAX_DUTY_STEP = 3        # peak against duty code is far from linear at the ends of the range
-TRIM_RUNS = 6
+PEAK_LIMIT = 4.9         # highest peak V_ds that the trim accepts at the peak supply
+EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
+TRIM_RUNS = 10
 DUTY_CODES = range(16)
 CAP_CODES = range(8)
-DUTY_PER_CODE = 0.019    # tt slope of the duty generator, for the first guess only
-DUTY_GOAL = 0.45         # first guess; the peak limit then sets the duty
-EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
+CAP_TRIO = (2, 4, 6)
+CAP_DUTY = 8             # duty code of the cap-code runs, also the first duty code bracketed
 
 DECK = """\
 pewtank whole circuit, duty code {duty}, cap code {cap}
@@ -59,13 +55,13 @@ Rload rfout 0 {load}
 .options method=gear maxord=2
 * 2 ps is also the largest step; 1 ps moved no figure by more than 0.3 % at twice the time
 .tran 2p {stop:.6e}
-.save v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa) {floating}
+.save {vectors}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {wave} v(rfout) v(xpa.sw) v(xpa.xcore.g) v(vdd_src) v(vddpa_src) i(vvdd) i(vvddpa) {floating}
+wrdata {wave} {vectors}
 quit
 .endc
 .end
@@ -80,9 +76,30 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+VDDG = "v(xpa.xcore.xfinal.vddg)"
 FLOATING = [f"v(xpa.xcore.xbank.{node})" for node in ("f0", "f1a", "f1b", "f2a", "f2b", "f2c", "f2d")]
 VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)",
-           *FLOATING]
+           "v(vdd)", VDDG, *FLOATING]
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Supply:
+    vdd: float
+    vddpa: float
+
+    def __post_init__(self):
+        object.__setattr__(self, "vdd", round(float(self.vdd), 4))
+        object.__setattr__(self, "vddpa", round(float(self.vddpa), 4))
+
+    def __str__(self):
+        return f"VDD {self.vdd} V, VDDPA {self.vddpa} V"
+
+
+PEAK_SUPPLY = Supply(1.89, 1.89)  # the peak row is judged with both supplies here
 
 
 @dataclass
@@ -97,7 +114,19 @@ class Result:
     pdc_vddpa_mw: float
     h2_rejection_db: float
     duty_g: float
+    vddpa: float = None
     bank_float_min_v: float = 0.0
+    duty_spread: float = 0.0
+    vdd_ripple_pct: float = 0.0
+    vddg_rise_ns: float = 0.0
+
+    def __post_init__(self):
+        if self.vddpa is None:
+            self.vddpa = self.vdd
+
+    @property
+    def supply(self):
+        return Supply(self.vdd, self.vddpa)
 
     @property
     def pdc_total_mw(self):
@@ -107,55 +136,79 @@ class Result:
     def pout_over_pdc_pct(self):
         return 100 * 10 ** (self.pout_dbm / 10) / self.pdc_total_mw
 
-    def peak_at(self, supply):
-        return self.vds_peak_v * supply / self.vdd
+    @property
+    def alive(self):
+        return self.drain_efficiency_pct >= EFFICIENCY_FLOOR
 
 
-def corner_supply(corner):
-    """The corner's own supply, read from the locked limits by corner name."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits["corner"]:
+def corner_supply(corner, limits=LIMITS):
+    """The corner's own VDD and VDDPA, read from the locked limits by corner name."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table["corner"]:
         if entry["name"] == corner:
-            return float(entry["vdd"])
-    raise SystemExit(f"pa: corner {corner} is not in {LIMITS.name}")
+            vddpa = entry.get("params", {}).get("vddpa")
+            if vddpa is None:
+                raise SystemExit(f"pa: corner {corner} in {Path(limits).name} gives no vddpa")
+            return Supply(entry["vdd"], vddpa)
+    raise SystemExit(f"pa: corner {corner} is not in {Path(limits).name}")
 
 
-def code_sources(duty, cap):
+def bench_supply(environment=os.environ):
+    missing = [name for name in ("SIGNOFF_VDD", "SIGNOFF_VDDPA") if name not in environment]
+    if missing:
+        raise SystemExit(f"pa: {' and '.join(missing)} not set")
+    return Supply(environment["SIGNOFF_VDD"], environment["SIGNOFF_VDDPA"])
+
+
+# WHOLE-CIRCUIT RUN
+
+def code_sources(duty, cap, vdd):
     lines = []
     for bit in range(4):
-        level = "{vdd}" if duty >> bit & 1 else "0"
+        level = vdd if duty >> bit & 1 else 0
         lines.append(f"Vduty{bit} duty{bit}_src 0 {level}\nRduty{bit} duty{bit}_src duty{bit} 1k")
     for bit in range(3):
-        level = "{vdd}" if cap >> bit & 1 else "0"
+        level = vdd if cap >> bit & 1 else 0
         lines.append(f"Vctrim{bit} ctrim{bit}_src 0 {level}\nRctrim{bit} ctrim{bit}_src ctrim{bit} 1k")
     return "\n".join(lines)
 
 
-def simulate(folder, duty, cap, vdd):
+def run_name(duty, cap, supply):
+    name = f"pa_d{duty}_c{cap}_{supply.vdd:.2f}"
+    if supply.vddpa != supply.vdd:
+        name += f"_vddpa{supply.vddpa:.2f}"
+    return name
+
+
+def deck(duty, cap, supply, header, netlist, wave):
+    return DECK.format(duty=duty, cap=cap, header=header, netlist=netlist, root=ROOT,
+                       vdd=supply.vdd, vddpa=supply.vddpa, half=PERIOD / 2 - 30e-12, period=PERIOD,
+                       codes=code_sources(duty, cap, supply.vdd), load=LOAD,
+                       stop=SETTLE + MEASURED_PERIODS * PERIOD, wave=wave, vectors=" ".join(VECTORS))
+
+
+def simulate(folder, duty, cap, supply):
     """One whole-circuit run; returns its figures."""
-    name = f"pa_d{duty}_c{cap}_{vdd:.2f}"
-    deck = folder / f"{name}.sp"
+    name = run_name(duty, cap, supply)
     wave = folder / f"{name}.txt"
-    stop = SETTLE + MEASURED_PERIODS * PERIOD
-    text = DECK.format(duty=duty, cap=cap, header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, vddpa=vdd,
-                       half=PERIOD / 2 - 30e-12, period=PERIOD, codes=code_sources(duty, cap),
-                       load=LOAD, stop=stop, wave=wave.name, floating=" ".join(FLOATING))
-    text = text.replace("{vdd}", f"{vdd}")
-    deck.write_text(text)
+    (folder / f"{name}.sp").write_text(deck(duty, cap, supply, os.environ["SIGNOFF_HEADER"],
+                                            os.environ["SIGNOFF_NETLIST"], wave.name))
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     if status.returncode != 0:
-        raise SystemExit(f"pa: ngspice failed on {deck.name} (exit {status.returncode}), see {log.name}")
-    data = measure.read_wrdata(wave, VECTORS)
-    return figures(data, duty, cap, vdd)
+        raise SystemExit(f"pa: ngspice failed on {name}.sp (exit {status.returncode}), see {log.name}")
+    try:
+        data = measure.read_wrdata(wave, VECTORS)
+        return figures(data, duty, cap, supply)
+    except measure.MeasureError as error:
+        raise SystemExit(f"pa: {name}: {error}, see {log.name}") from error
 
 
-def figures(data, duty, cap, vdd):
+def figures(data, duty, cap, supply):
     time = data["time"]
     start = SETTLE
     stop = start + MEASURED_PERIODS * PERIOD
@@ -168,12 +221,19 @@ def figures(data, duty, cap, vdd):
 
     # a code that swallows every pulse leaves VDDPA idle; the trim then sees no efficiency
     idle = pdc_vddpa < 1e-4
-    duties = measure.duty_per_period(time, data["v(xpa.xcore.g)"], vdd / 2, start, PERIOD,
+    duties = measure.duty_per_period(time, data["v(xpa.xcore.g)"], supply.vdd / 2, start, PERIOD,
                                      MEASURED_PERIODS)
+
+    # VDDG rise against its settled mean, from EN rising at t = 0
+    vddg = data[VDDG]
+    settled = measure.mean(time, vddg, start, stop)
+    rise = measure.rise_time(time, vddg, 0.1 * settled, 0.9 * settled, time[0])
+
     return Result(
         duty_code=duty,
         cap_code=cap,
-        vdd=vdd,
+        vdd=supply.vdd,
+        vddpa=supply.vddpa,
         pout_dbm=measure.dbm(first),
         drain_efficiency_pct=0.0 if idle else 100 * first / pdc_vddpa,
         vds_peak_v=measure.peak(time, data["v(xpa.sw)"]),
@@ -182,6 +242,9 @@ def figures(data, duty, cap, vdd):
         h2_rejection_db=10 * math.log10(first / second) if second > 0 else 200.0,
         duty_g=sum(duties) / len(duties),
         bank_float_min_v=min(-measure.peak(time, -data[node]) for node in FLOATING),
+        duty_spread=measure.spread(duties),
+        vdd_ripple_pct=100 * measure.peak_to_peak(time, data["v(vdd)"], start, stop) / supply.vdd,
+        vddg_rise_ns=1e9 * rise,
     )
 
 
@@ -191,107 +254,78 @@ class Trim:
     """Direct search of both codes on whole-circuit runs, at most TRIM_RUNS of them.
 
     The cap code is the vertex of a parabola through the output power at three cap
-    codes, among codes whose drain efficiency clears EFFICIENCY_FLOOR. The duty code
-    then climbs or falls toward the most output power whose peak V_ds, scaled to
-    PEAK_SUPPLY, stays at or below PEAK_TARGET. Where the corner's supply is below
-    PEAK_SUPPLY, the last run simulates the chosen codes at PEAK_SUPPLY, because the
-    peak grows faster than the supply, and the duty code steps down if that run
-    breaks CHECK_TARGET.
+    codes, run at the corner's own supply, among codes whose drain efficiency clears
+    EFFICIENCY_FLOOR. The duty code is then bracketed at PEAK_SUPPLY between a code
+    known to pass and one known to break PEAK_LIMIT, and the bracket is halved until
+    the two are adjacent. A run below the efficiency floor has lost its pulses, and
+    its peak is only a start-up peak, so it counts as below the bracket and is never
+    chosen. Three cap runs, at most five halvings and the chosen codes at the corner's
+    own supply make at most nine runs.
     """
 
-    def __init__(self, run, budget=TRIM_RUNS, check=None):
+    def __init__(self, run, own, budget=TRIM_RUNS):
         self.run = run
-        self.check = check
-        self.budget = budget - (1 if check else 0)
+        self.own = own
+        self.budget = budget
         self.results = {}
-        self.checks = {}
 
-    def at(self, duty, cap):
-        if (duty, cap) not in self.results:
+    def at(self, duty, cap, supply):
+        key = (duty, cap, supply)
+        if key not in self.results:
             if len(self.results) >= self.budget:
-                raise RuntimeError("trim budget spent")
-            self.results[duty, cap] = self.run(duty, cap)
-        return self.results[duty, cap]
+                raise TrimError(f"trim budget of {self.budget} runs spent")
+            self.results[key] = self.run(duty, cap, supply)
+        return self.results[key]
 
-    def left(self):
-        return self.budget - len(self.results)
-
-    def feasible(self, result):
-        return (result.peak_at(PEAK_SUPPLY) <= PEAK_TARGET
-                and result.drain_efficiency_pct >= EFFICIENCY_FLOOR)
+    @property
+    def runs(self):
+        return len(self.results)
 
     def search(self):
-        first = self.at(8, 4)
-        step = round((DUTY_GOAL - first.duty_g) / DUTY_PER_CODE)
+        cap = self.cap_code()
+        duty = self.duty_code(cap)
+        return self.at(duty, cap, self.own)
 
-        # a run that lost its pulses has only a start-up peak, which says nothing of the code
-        if first.drain_efficiency_pct >= EFFICIENCY_FLOOR:
-            step = min(step, math.floor((PEAK_TARGET - first.peak_at(PEAK_SUPPLY)) / self.peak_slope(4)))
-        duty = clamp(8 + step, DUTY_CODES)
+    def cap_code(self):
+        trio = [self.at(CAP_DUTY, cap, self.own) for cap in CAP_TRIO]
+        usable = [r for r in trio if r.alive]
+        if len(usable) == len(trio):
+            return clamp(round(vertex([(r.cap_code, r.pout_dbm) for r in trio])), CAP_CODES)
+        if usable:
+            return max(usable, key=lambda r: r.pout_dbm).cap_code
+        return max(trio, key=lambda r: r.drain_efficiency_pct).cap_code
 
-        # cap code
-        trio = [self.at(duty, cap) for cap in (2, 4, 6)]
-        usable = [r for r in trio if r.drain_efficiency_pct >= EFFICIENCY_FLOOR]
-        if len(usable) == 3:
-            cap = clamp(round(vertex([(r.cap_code, r.pout_dbm) for r in trio])), CAP_CODES)
-        else:
-            cap = (max(usable, key=lambda r: r.pout_dbm) if usable
-                   else max(trio, key=lambda r: r.drain_efficiency_pct)).cap_code
-        current = self.at(duty, cap)
+    def over(self, result):
+        return result.alive and result.vds_peak_v > PEAK_LIMIT
 
-        # duty code
-        while self.left() > 0:
-            step = self.duty_step(current)
-            target = clamp(current.duty_code + step, DUTY_CODES)
-            if step == 0 or (target, cap) in self.results or target == current.duty_code:
-                break
-            current = self.at(target, cap)
-        chosen = self.choice(cap)
-        if self.check is None:
-            return chosen
+    def bracketed(self, cap):
+        return [r for (_, each, supply), r in self.results.items() if each == cap and supply == PEAK_SUPPLY]
 
-        # the chosen codes at PEAK_SUPPLY
-        high = self.check(chosen.duty_code, cap)
-        self.checks[chosen.duty_code, cap] = high
-        excess = high.vds_peak_v - CHECK_TARGET
-        if excess <= 0:
-            return chosen
-        down = min(MAX_DUTY_STEP, max(1, math.ceil(excess / self.peak_slope(cap))))
-        duty = clamp(chosen.duty_code - down, DUTY_CODES)
-        return self.results.get((duty, cap)) or self.run(duty, cap)
+    def duty_code(self, cap):
+        below, above = DUTY_CODES[0] - 1, DUTY_CODES[-1] + 1
+        for result in self.bracketed(cap):
+            if self.over(result):
+                above = min(above, result.duty_code)
+            else:
+                below = max(below, result.duty_code)
 
-    def duty_step(self, result):
-        slope = self.peak_slope(result.cap_code)
-        margin = PEAK_TARGET - result.peak_at(PEAK_SUPPLY)
-        if margin < 0:
-            return max(-MAX_DUTY_STEP, min(-1, math.floor(margin / slope)))
-        return min(MAX_DUTY_STEP, math.floor(margin / slope))
+        while above - below > 1:
+            code = CAP_DUTY if below < CAP_DUTY < above and not self.bracketed(cap) else (below + above) // 2
+            if self.over(self.at(code, cap, PEAK_SUPPLY)):
+                above = code
+            else:
+                below = code
 
-    def peak_slope(self, cap):
-        """Scaled peak rise per duty code: from two runs at this cap code, else at any
-        cap code, else from the closed form."""
-        for caps in ([cap], CAP_CODES):
-            for each in caps:
-                runs = sorted((r for r in self.results.values() if r.cap_code == each),
-                              key=lambda r: r.duty_code)
-                if len(runs) >= 2 and runs[-1].duty_code != runs[0].duty_code:
-                    rise = runs[-1].peak_at(PEAK_SUPPLY) - runs[0].peak_at(PEAK_SUPPLY)
-                    slope = rise / (runs[-1].duty_code - runs[0].duty_code)
-                    if slope > 0.01:
-                        return slope
-        low = synthesize(DUTY_GOAL - 0.01, PEAK_SUPPLY, F0, 5, r_load=LOAD).v_sw_peak
-        high = synthesize(DUTY_GOAL + 0.01, PEAK_SUPPLY, F0, 5, r_load=LOAD).v_sw_peak
-        return (high - low) / 0.02 * DUTY_PER_CODE
+        runs = self.bracketed(cap)
+        passing = [r for r in runs if r.alive and not self.over(r)]
+        if passing:
+            return max(passing, key=lambda r: r.duty_code).duty_code
 
-    def choice(self, cap):
-        runs = [r for r in self.results.values() if r.cap_code == cap]
-        alive = [r for r in runs if r.drain_efficiency_pct >= EFFICIENCY_FLOOR]
-        feasible = [r for r in alive if self.feasible(r)]
-        if feasible:
-            return max(feasible, key=lambda r: r.pout_dbm)
+        # no code passes, so the peak row will fail; keep the lowest peak that still pulses
+        alive = [r for r in runs if r.alive]
         if alive:
-            return min(alive, key=lambda r: r.peak_at(PEAK_SUPPLY))
-        return max(runs, key=lambda r: r.pout_dbm)
+            return min(alive, key=lambda r: (r.vds_peak_v, r.duty_code)).duty_code
+        return max(runs, key=lambda r: r.drain_efficiency_pct).duty_code
 
 
 def clamp(code, codes):
@@ -314,42 +348,45 @@ def vertex(points):
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench_vdd = float(os.environ["SIGNOFF_VDD"])
-    own_vdd = corner_supply(corner)
+    bench = bench_supply()
+    own = corner_supply(corner)
 
-    check = None
-    if own_vdd < PEAK_SUPPLY - 1e-6:
-        check = lambda duty, cap: simulate(folder, duty, cap, PEAK_SUPPLY)
-    trim = Trim(lambda duty, cap: simulate(folder, duty, cap, own_vdd), check=check)
-    chosen = trim.search()
-    runs = list(trim.results.values()) + list(trim.checks.values())
-    for result in sorted(runs, key=lambda r: (r.vdd, r.cap_code, r.duty_code)):
-        print(f"# trim run at {result.vdd} V: duty code {result.duty_code}, cap code {result.cap_code}, "
-              f"{result.pout_dbm:.2f} dBm, {result.drain_efficiency_pct:.1f} %, "
-              f"peak {result.vds_peak_v:.3f} V ({result.peak_at(PEAK_SUPPLY):.3f} V scaled)")
-    print(f"# trimmed at {own_vdd} V: duty code {chosen.duty_code}, cap code {chosen.cap_code}")
+    trim = Trim(lambda duty, cap, supply: simulate(folder, duty, cap, supply), own)
+    try:
+        chosen = trim.search()
+    except TrimError as error:
+        raise SystemExit(f"pa: {error}") from error
+    order = lambda key: (key[2].vdd, key[2].vddpa, key[1], key[0])
+    for (duty, cap, supply) in sorted(trim.results, key=order):
+        result = trim.results[duty, cap, supply]
+        print(f"# trim run at {supply}: duty code {duty}, cap code {cap}, "
+              f"{result.pout_dbm:.2f} dBm, {result.drain_efficiency_pct:.1f} %, peak {result.vds_peak_v:.3f} V")
+    print(f"# own supply of {corner}: {own}")
+    print(f"# trimmed at {own.vdd} V: duty code {chosen.duty_code}, cap code {chosen.cap_code}")
 
     # the row's supply judges the codes trimmed at the corner's own supply
-    if abs(bench_vdd - own_vdd) > 1e-6:
-        codes = (chosen.duty_code, chosen.cap_code)
-        if abs(bench_vdd - PEAK_SUPPLY) < 1e-6 and codes in trim.checks:
-            chosen = trim.checks[codes]
-        else:
-            chosen = simulate(folder, *codes, bench_vdd)
+    try:
+        result = trim.at(chosen.duty_code, chosen.cap_code, bench)
+    except TrimError as error:
+        raise SystemExit(f"pa: {error}") from error
+    print(f"# judged at {bench}")
 
-    print(f"pout_dbm = {chosen.pout_dbm:.4f}")
-    print(f"drain_efficiency_pct = {chosen.drain_efficiency_pct:.3f}")
-    print(f"vds_peak_v = {chosen.vds_peak_v:.4f}")
-    print(f"pdc_total_mw = {chosen.pdc_total_mw:.3f}")
-    print(f"pdc_vdd_mw = {chosen.pdc_vdd_mw:.3f}")
-    print(f"pdc_vddpa_mw = {chosen.pdc_vddpa_mw:.3f}")
-    print(f"pout_over_pdc_pct = {chosen.pout_over_pdc_pct:.3f}")
-    print(f"h2_rejection_db = {chosen.h2_rejection_db:.3f}")
-    print(f"duty_code = {chosen.duty_code}")
-    print(f"cap_code = {chosen.cap_code}")
-    print(f"duty_g = {chosen.duty_g:.4f}")
-    print(f"bank_float_min_v = {chosen.bank_float_min_v:.4f}")
-    print(f"trim_runs = {len(runs)}")
+    print(f"pout_dbm = {result.pout_dbm:.4f}")
+    print(f"drain_efficiency_pct = {result.drain_efficiency_pct:.3f}")
+    print(f"vds_peak_v = {result.vds_peak_v:.4f}")
+    print(f"pdc_total_mw = {result.pdc_total_mw:.3f}")
+    print(f"pdc_vdd_mw = {result.pdc_vdd_mw:.3f}")
+    print(f"pdc_vddpa_mw = {result.pdc_vddpa_mw:.3f}")
+    print(f"pout_over_pdc_pct = {result.pout_over_pdc_pct:.3f}")
+    print(f"h2_rejection_db = {result.h2_rejection_db:.3f}")
+    print(f"duty_code = {result.duty_code}")
+    print(f"cap_code = {result.cap_code}")
+    print(f"duty_g = {result.duty_g:.4f}")
+    print(f"duty_spread = {result.duty_spread:.4f}")
+    print(f"vdd_ripple_pct = {result.vdd_ripple_pct:.3f}")
+    print(f"vddg_rise_ns = {result.vddg_rise_ns:.3f}")
+    print(f"bank_float_min_v = {result.bank_float_min_v:.4f}")
+    print(f"trim_runs = {trim.runs}")
 
 
 if __name__ == "__main__":

@@ -1,80 +1,77 @@
-import math
-
 import pytest
 
 from pewtank import pa
+from pewtank.pa import PEAK_SUPPLY, Supply
+
+TT = Supply(1.80, 1.80)
+SS = Supply(1.71, 1.71)
+FF = Supply(1.89, 1.89)
 
 
-def landscape(best_cap, peak_per_code=0.06, peak_at_8=4.7, vdd=1.8, efficient_cap=None):
-    """A fake amplifier: power peaks at best_cap, efficiency at efficient_cap, peak rises with duty."""
+def linear(at_8, per_code):
+    return [at_8 + per_code * (code - 8) for code in pa.DUTY_CODES]
+
+
+def amplifier(peaks, best_cap=4, efficient_cap=None, dead_below=0, dead_peak=2.0, dead_efficiency=0.0):
+    """A fake amplifier whose peak V_ds at 1.89 V follows peaks[duty code].
+
+    Codes below dead_below have lost their pulses: no power, the given efficiency and
+    peak. Output power rises with duty and peaks at best_cap, efficiency at efficient_cap.
+    """
     efficient_cap = best_cap if efficient_cap is None else efficient_cap
     calls = []
 
-    def run(duty, cap):
-        calls.append((duty, cap))
-        return pa.Result(
-            duty_code=duty, cap_code=cap, vdd=vdd,
-            pout_dbm=15 + 0.15 * duty - 0.1 * (cap - best_cap) ** 2,
-            drain_efficiency_pct=60 - 2.0 * (cap - efficient_cap) ** 2 - 0.1 * duty,
-            vds_peak_v=(peak_at_8 + peak_per_code * (duty - 8)) * vdd / pa.PEAK_SUPPLY,
-            pdc_vdd_mw=50, pdc_vddpa_mw=80, h2_rejection_db=30,
-            duty_g=0.19 + 0.019 * duty,
-        )
+    def run(duty, cap, supply):
+        calls.append((duty, cap, supply))
+        scale = supply.vddpa / PEAK_SUPPLY.vddpa
+        if duty < dead_below:
+            return pa.Result(duty_code=duty, cap_code=cap, vdd=supply.vdd, vddpa=supply.vddpa,
+                             pout_dbm=-20.0, drain_efficiency_pct=dead_efficiency,
+                             vds_peak_v=dead_peak * scale, pdc_vdd_mw=40, pdc_vddpa_mw=0.01,
+                             h2_rejection_db=30, duty_g=0.0)
+        return pa.Result(duty_code=duty, cap_code=cap, vdd=supply.vdd, vddpa=supply.vddpa,
+                         pout_dbm=15 + 0.15 * duty - 0.1 * (cap - best_cap) ** 2,
+                         drain_efficiency_pct=60 - 2.0 * (cap - efficient_cap) ** 2 - 0.1 * duty,
+                         vds_peak_v=peaks[duty] * scale, pdc_vdd_mw=50, pdc_vddpa_mw=80,
+                         h2_rejection_db=30, duty_g=0.19 + 0.019 * duty)
     return run, calls
 
 
-def highest_feasible_code(peak_at_8=4.7, peak_per_code=0.06):
-    return 8 + math.floor((pa.PEAK_TARGET - peak_at_8) / peak_per_code + 1e-9)
+def highest_passing(peaks, dead_below=0):
+    passing = [code for code in pa.DUTY_CODES if code >= dead_below and peaks[code] <= pa.PEAK_LIMIT]
+    return max(passing) if passing else None
 
+
+def search(run, own=TT):
+    trim = pa.Trim(run, own)
+    return trim, trim.search()
+
+
+# CAP CODE
 
 @pytest.mark.parametrize("best_cap", [2, 3, 5, 6])
-def test_trim_finds_cap_and_duty(best_cap):
-    run, calls = landscape(best_cap)
-    trim = pa.Trim(run)
-    chosen = trim.search()
-    assert len(calls) <= pa.TRIM_RUNS
-    assert len(set(calls)) == len(calls)
+def test_known_optimum(best_cap):
+    peaks = linear(4.7, 0.06)
+    run, calls = amplifier(peaks, best_cap=best_cap)
+    trim, chosen = search(run)
     assert chosen.cap_code == best_cap
-    assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
-    assert chosen.duty_code == highest_feasible_code()
+    assert chosen.duty_code == highest_passing(peaks) == 11
+    assert chosen.supply == TT
+    assert len(calls) == len(set(calls)) <= pa.TRIM_RUNS
 
 
-def test_trim_prefers_power_to_efficiency():
-    run, _ = landscape(5, efficient_cap=3)
-    chosen = pa.Trim(run).search()
+def test_power_is_preferred_to_efficiency():
+    run, _ = amplifier(linear(4.7, 0.06), best_cap=5, efficient_cap=3)
+    _, chosen = search(run)
     assert chosen.cap_code == 5
-    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+    assert chosen.alive
 
 
-def test_trim_keeps_the_efficiency_floor():
-    run, _ = landscape(6, efficient_cap=1)
-    chosen = pa.Trim(run).search()
-    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+def test_efficiency_floor_limits_the_cap_code():
+    run, _ = amplifier(linear(4.7, 0.06), best_cap=6, efficient_cap=1)
+    _, chosen = search(run)
     assert chosen.cap_code == 4
-
-
-def test_trim_steps_duty_down_when_peak_is_high():
-    run, calls = landscape(4, peak_at_8=5.1)
-    chosen = pa.Trim(run).search()
-    assert chosen.peak_at(pa.PEAK_SUPPLY) <= pa.PEAK_TARGET
-    assert chosen.duty_code == highest_feasible_code(peak_at_8=5.1)
-    assert len(calls) <= pa.TRIM_RUNS
-
-
-def test_trim_keeps_lowest_peak_when_nothing_is_feasible():
-    run, _ = landscape(4, peak_at_8=7.0, peak_per_code=0.01)
-    trim = pa.Trim(run)
-    chosen = trim.search()
-    assert chosen.peak_at(pa.PEAK_SUPPLY) > pa.PEAK_TARGET
-    at_cap = [r for r in trim.results.values() if r.cap_code == chosen.cap_code]
-    assert chosen.vds_peak_v == min(r.vds_peak_v for r in at_cap)
-
-
-def test_trim_scales_peak_from_a_low_supply():
-    run, _ = landscape(4, vdd=1.71)
-    chosen = pa.Trim(run).search()
-    assert chosen.vds_peak_v * pa.PEAK_SUPPLY / 1.71 <= pa.PEAK_TARGET
-    assert chosen.duty_code == highest_feasible_code()
+    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
 
 
 @pytest.mark.parametrize("points, top", [([(2, 50), (4, 58), (6, 52)], 4 + 2 / 14),
@@ -84,56 +81,120 @@ def test_vertex(points, top):
     assert pa.vertex(points) == pytest.approx(top, abs=0.01)
 
 
-def test_check_at_high_supply_steps_duty_down():
-    run, calls = landscape(4, vdd=1.71)
+# DUTY CODE
 
-    def check(duty, cap):
-        # the peak at 1.89 V sits 0.3 V above the linear scaling of the 1.71 V run
-        result = run(duty, cap)
-        return pa.Result(**{**result.__dict__, "vdd": pa.PEAK_SUPPLY,
-                            "vds_peak_v": result.peak_at(pa.PEAK_SUPPLY) + 0.3})
-
-    trim = pa.Trim(run, check=check)
-    chosen = trim.search()
-    checked = next(iter(trim.checks.values()))
-    assert checked.vds_peak_v > pa.CHECK_TARGET
-    assert chosen.duty_code < checked.duty_code
-    assert len(trim.results) + len(trim.checks) <= pa.TRIM_RUNS
+def test_duty_is_bracketed_at_the_peak_supply():
+    run, calls = amplifier(linear(4.7, 0.06))
+    trim, chosen = search(run, own=SS)
+    assert {supply for _, _, supply in calls} == {SS, PEAK_SUPPLY}
+    bracket = [duty for duty, _, supply in calls if supply == PEAK_SUPPLY]
+    assert bracket[0] == pa.CAP_DUTY
+    assert chosen.supply == SS
+    assert chosen.duty_code == 11
 
 
-def test_check_that_passes_keeps_the_codes():
-    run, _ = landscape(4, vdd=1.71)
-    check = lambda duty, cap: pa.Result(**{**run(duty, cap).__dict__, "vdd": pa.PEAK_SUPPLY})
-    trim = pa.Trim(run, check=check)
-    chosen = trim.search()
-    assert (chosen.duty_code, chosen.cap_code) in trim.checks
+def test_first_guess_above_the_limit():
+    peaks = linear(5.3, 0.1)
+    run, calls = amplifier(peaks)
+    _, chosen = search(run)
+    assert peaks[pa.CAP_DUTY] > pa.PEAK_LIMIT
+    assert chosen.duty_code == highest_passing(peaks) == 4
+    assert len(calls) <= pa.TRIM_RUNS
 
 
-def test_trim_never_chooses_a_code_without_pulses():
-    live, _ = landscape(4, peak_at_8=7.0, peak_per_code=0.01)
-
-    def run(duty, cap):
-        result = live(duty, cap)
-        if duty < 6:
-            return pa.Result(**{**result.__dict__, "pout_dbm": -100.0, "drain_efficiency_pct": 0.0,
-                                "vds_peak_v": 1.8})
-        return result
-
-    chosen = pa.Trim(run).search()
-    assert chosen.drain_efficiency_pct >= pa.EFFICIENCY_FLOOR
+def test_first_guess_above_the_limit_with_a_dead_code_at_the_bottom():
+    # the case that sent the old search from code 8 to code 0 and left it there
+    peaks = linear(5.77, 0.15)
+    run, calls = amplifier(peaks, dead_below=1, dead_peak=5.15)
+    _, chosen = search(run, own=FF)
+    assert chosen.duty_code == highest_passing(peaks, dead_below=1) == 2
+    assert chosen.alive
+    assert len(calls) <= pa.TRIM_RUNS
 
 
-def test_first_guess_ignores_the_peak_of_a_run_without_pulses():
-    live, _ = landscape(4)
+def test_dead_codes_at_the_bottom_are_never_chosen():
+    peaks = linear(4.6 + 0.15 * 4, 0.15)
+    run, calls = amplifier(peaks, dead_below=3)
+    _, chosen = search(run)
+    assert chosen.duty_code == highest_passing(peaks, dead_below=3) == 6
+    assert all(duty >= 3 for duty, _, supply in calls if supply == TT)
 
-    def run(duty, cap):
-        result = live(duty, cap)
-        if (duty, cap) == (8, 4):
-            # pulses lost after start-up: little power, a high start-up peak
-            return pa.Result(**{**result.__dict__, "pout_dbm": 6.0, "drain_efficiency_pct": 16.0,
-                                "vds_peak_v": 5.4 * 1.8 / pa.PEAK_SUPPLY, "duty_g": 0.2})
-        return result
 
-    trim = pa.Trim(run)
-    trim.search()
-    assert (15, 4) in trim.results
+def test_dead_code_with_a_high_start_up_peak_counts_as_below():
+    peaks = [4.5 + 0.1 * (code - 6) for code in pa.DUTY_CODES]
+    run, _ = amplifier(peaks, dead_below=9, dead_peak=5.4, dead_efficiency=16.0)
+    _, chosen = search(run)
+    assert chosen.duty_code == 10
+    assert chosen.alive
+
+
+def test_flat_then_steep_peak():
+    peaks = [4.5] * 12 + [5.2, 5.6, 6.0, 6.4]
+    run, calls = amplifier(peaks)
+    _, chosen = search(run)
+    assert chosen.duty_code == 11
+    assert len(calls) <= pa.TRIM_RUNS
+
+
+def test_infeasible_corner_keeps_the_lowest_alive_peak():
+    # codes 0 to 4 lose their pulses and every code that pulses breaks the limit; the
+    # bracket probes 8, 3, 5 and 4, so the lowest alive peak it has seen is code 5 at
+    # 5.10 V, which it keeps, and the peak row then fails
+    peaks = [5.1 + 0.05 * (code - 5) for code in pa.DUTY_CODES]
+    run, calls = amplifier(peaks, dead_below=5)
+    _, chosen = search(run)
+    assert [duty for duty, _, supply in calls if supply == PEAK_SUPPLY] == [8, 3, 5, 4]
+    assert chosen.duty_code == 5
+    assert chosen.alive
+    assert chosen.vds_peak_v * PEAK_SUPPLY.vddpa / TT.vddpa == pytest.approx(5.1)
+
+
+def test_every_code_above_the_limit_keeps_the_lowest_peak():
+    peaks = linear(7.0, 0.01)
+    run, _ = amplifier(peaks)
+    trim, chosen = search(run)
+    bracket = [r for (_, _, supply), r in trim.results.items() if supply == PEAK_SUPPLY]
+    assert chosen.duty_code == min(bracket, key=lambda r: r.vds_peak_v).duty_code == 0
+
+
+# RUN COUNT AND REUSE
+
+@pytest.mark.parametrize("own", [TT, SS, FF, Supply(1.80, 1.71)])
+def test_run_count_over_every_boundary(own):
+    for dead_below in range(0, 17):
+        for boundary in range(dead_below - 1, 16):
+            peaks = [4.5 if code <= boundary else 5.2 for code in pa.DUTY_CODES]
+            run, calls = amplifier(peaks, dead_below=dead_below)
+            trim, chosen = search(run, own)
+            expected = highest_passing(peaks, dead_below)
+            if expected is not None:
+                assert chosen.duty_code == expected, (dead_below, boundary)
+
+            # the 1.89 V row and a row at another supply
+            trim.at(chosen.duty_code, chosen.cap_code, PEAK_SUPPLY)
+            trim.at(chosen.duty_code, chosen.cap_code, Supply(1.75, 1.75))
+            assert len(calls) == len(set(calls)) == trim.runs <= pa.TRIM_RUNS, (dead_below, boundary)
+
+
+def test_peak_row_reuses_the_bracket_run():
+    run, calls = amplifier(linear(4.7, 0.06))
+    trim, chosen = search(run, own=SS)
+    before = len(calls)
+    high = trim.at(chosen.duty_code, chosen.cap_code, PEAK_SUPPLY)
+    assert len(calls) == before
+    assert high.supply == PEAK_SUPPLY
+    assert (high.duty_code, high.cap_code) == (chosen.duty_code, chosen.cap_code)
+
+
+def test_corner_at_the_peak_supply_reuses_its_cap_run():
+    run, calls = amplifier(linear(4.7, 0.06))
+    _, chosen = search(run, own=FF)
+    assert calls.count((pa.CAP_DUTY, 4, FF)) == 1
+    assert (chosen.duty_code, chosen.cap_code, FF) in calls
+    assert len(calls) <= 3 + 4
+
+
+def test_spent_budget_fails():
+    run, _ = amplifier(linear(4.7, 0.06))
+    with pytest.raises(pa.TrimError, match="budget"):
+        pa.Trim(run, TT, budget=4).search()
