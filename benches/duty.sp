@@ -4,6 +4,8 @@ pewtank duty bench: duty code 0 to 15 at the switch gate, cap code 4
 
 .param period=416.6667p
 .param segment={6*period}
+* code 0 until VDDG has settled at the slowest corner; lengthen freely, the post script
+* finds every code change from v(duty0_src)
 .param hold=40n
 
 * SUPPLIES
@@ -22,7 +24,7 @@ Ven en_src 0 pwl(0 0 100p {vdd})
 Ren en_src en 1k
 
 * DUTY CODE
-* Code 0 holds until the soft start has settled, then each code lasts one segment.
+* Code 0 holds until VDDG has settled, then each code lasts one segment.
 Vduty0 duty0_src 0 pulse(0 {vdd} {hold} 30p 30p {segment-30p} {2*segment})
 Vduty1 duty1_src 0 pulse(0 {vdd} {hold+segment} 30p 30p {2*segment-30p} {4*segment})
 Vduty2 duty2_src 0 pulse(0 {vdd} {hold+3*segment} 30p 30p {4*segment-30p} {8*segment})
@@ -44,12 +46,12 @@ Rload rfout 0 50
 .options method=gear maxord=2
 * 2 ps is also the largest step
 .tran 2p {hold+15*segment}
-.save v(xpa.xcore.g) v(xpa.xcore.xduty.ramp)
+.save v(xpa.xcore.g) v(xpa.xcore.xfinal.vddg) v(duty0_src)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata duty.txt v(xpa.xcore.g) v(xpa.xcore.xduty.ramp)
+wrdata duty.txt v(xpa.xcore.g) v(xpa.xcore.xfinal.vddg) v(duty0_src)
 .endc
 .end

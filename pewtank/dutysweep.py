@@ -7,34 +7,41 @@ from pathlib import Path
 from pewtank import measure
 
 PERIOD = 1 / 2.4e9
-HOLD = 40e-9                 # code 0 with EN high, so the soft start has settled before the first reading
-PERIODS_PER_CODE = 6
 READ_PERIODS = 3             # the last periods of each code
 CODES = 16
+GATE = "v(xpa.xcore.g)"
+VDDG = "v(xpa.xcore.xfinal.vddg)"
+CODE_BIT = "v(duty0_src)"    # bit 0 toggles at every code change
 
 
-def windows():
-    """Start of the reading window of each code."""
-    segment = PERIODS_PER_CODE * PERIOD
-    starts = [HOLD - READ_PERIODS * PERIOD]
-    for code in range(1, CODES):
-        starts.append(HOLD + code * segment - READ_PERIODS * PERIOD)
-    return starts
+def windows(time, bit, vdd):
+    """Start of the reading window of each code, from the edges of code bit 0."""
+    rising, falling = measure.crossings(time, bit, vdd / 2)
+    changes = sorted(rising + falling)
+    if len(changes) != CODES - 1:
+        raise measure.MeasureError(f"code bit 0 changes {len(changes)} times, not {CODES - 1}")
+    ends = changes + [time[-1]]
+    return [end - READ_PERIODS * PERIOD for end in ends]
+
+
+def sweep(data, vdd):
+    time = data["time"]
+    starts = windows(time, data[CODE_BIT], vdd)
+    codes = [measure.duty_per_period(time, data[GATE], vdd / 2, start, PERIOD, READ_PERIODS)
+             for start in starts]
+    summary = measure.duty_summary(codes)
+    summary["vddg_drift"] = measure.mean_drift(time, data[VDDG], starts[0], PERIOD) / vdd
+    return summary
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = measure.read_wrdata(folder / "duty.txt", ["v(xpa.xcore.g)", "v(xpa.xcore.xduty.ramp)"])
-    time = data["time"]
-    gate = data["v(xpa.xcore.g)"]
-    codes = [measure.duty_per_period(time, gate, vdd / 2, start, PERIOD, READ_PERIODS)
-             for start in windows()]
-    summary = measure.duty_summary(codes)
-
-    ramp = data["v(xpa.xcore.xduty.ramp)"]
-    first = windows()[0]
-    drift = abs(ramp[-1] - measure.mean(time, ramp, first, first + PERIOD)) / vdd
+    try:
+        data = measure.read_wrdata(folder / "duty.txt", [GATE, VDDG, CODE_BIT])
+        summary = sweep(data, vdd)
+    except measure.MeasureError as error:
+        raise SystemExit(f"dutysweep: {error}") from error
 
     for code, duty in enumerate(summary["means"]):
         print(f"# code {code:2d}: duty {duty:.4f}")
@@ -43,7 +50,8 @@ def main():
     print(f"step_min = {summary['step_min']:.4f}")
     print(f"step_max_in_range = {summary['step_max_in_range']:.4f}")
     print(f"codes_pulsing = {summary['codes_pulsing']}")
-    print(f"ramp_drift_pct = {100 * drift:.3f}")
+    print(f"duty_spread_max = {summary['spread_max']:.4f}")
+    print(f"vddg_drift_pct = {100 * summary['vddg_drift']:.3f}")
 
 
 if __name__ == "__main__":
