@@ -2,7 +2,7 @@
 set fingers 36                   ;# per row
 set rows 2
 set finger_width 22.5
-set tap_pitch 1.0                ;# drain taps along each drain strip
+set tap_pitch 1.2                ;# drain taps along each drain strip
 set source_run 1.0               ;# via run at each end of a source strip
 set drain_height 3.0             ;# drain strap across the middle of each row
 set sw_width 4.0                 ;# drain bus toward the coil
