@@ -38,8 +38,9 @@ load pt_switch -silent
 # DEVICES
 # One generated row of fingers per guard ring, with the rows stacked so that
 # their rings overlap. Even strips are sources, so every drain strip is shared.
-# The drain strips are drawn without the generator's metal 1, because metal 1
-# beside each source strip would add about 0.1 pF to C_ds.
+# The drain strips are drawn without the generator's metal 1 and are tapped
+# instead, because metal 1 along every drain strip, beside the source strips,
+# gave about 60 fF more C_ds than the taps.
 for {set r 0} {$r < $rows} {incr r} {
     set y [format %.3fum [expr {$r * $ring_y}]]
     box 0um $y 0um $y
@@ -58,9 +59,11 @@ for {set r 0} {$r < $rows} {incr r} {
 rect metal1 $gate_left $pad_low $gate_right [expr {$top - $pad_low}]
 
 # SOURCE STRAPS
-# A strap runs along every guard ring, above and below each row, and picks up
-# the ring and the ends of the source strips. Buses at both sides join them.
-set vss_left_outer -4.0
+# A strap on metal 2 and 3 runs along every guard ring, above and below each
+# row, and picks up the ring and the ends of the source strips. Buses at both
+# sides join them, and the left one carries the pin. Metal 3 on the straps
+# stays under 3 um wide, so the drain lines may end 0.365 um from it.
+set vss_left_outer -6.6
 set vss_left_inner -2.6
 set vss_right_inner [expr {$ring_x + 0.6}]
 set vss_right_outer [expr {$ring_x + 2.0}]
@@ -70,6 +73,10 @@ for {set j 0} {$j <= $rows} {incr j} {
     set low [expr {$j == 0 ? $y - 0.4 : $y - $strap_half}]
     set high [expr {$j == $rows ? $y + 0.4 : $y + $strap_half}]
     rect metal2 $vss_left_outer $low $vss_right_outer $high
+    set low3 [expr {$high - $low > 2.9 ? $y - 1.45 : $low}]
+    set high3 [expr {$high - $low > 2.9 ? $y + 1.45 : $high}]
+    rect metal3 $vss_left_outer $low3 $vss_right_outer $high3
+    rect via2 [expr {$vss_left_outer + 0.1}] [expr {$low3 + 0.1}] [expr {$vss_right_outer - 0.1}] [expr {$high3 - 0.1}]
     rect via1 0.4 [expr {$y - 0.13}] [expr {$ring_x - 0.4}] [expr {$y + 0.13}]
 }
 for {set r 0} {$r < $rows} {incr r} {
@@ -83,6 +90,8 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 rect metal2 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
+rect metal3 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
+rect via2 [expr {$vss_left_outer + 0.1}] -0.3 [expr {$vss_left_inner - 0.1}] [expr {$top + 0.3}]
 rect metal2 $vss_right_inner -0.4 $vss_right_outer [expr {$top + 0.4}]
 
 # DRAIN TAPS
