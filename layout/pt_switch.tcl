@@ -48,6 +48,13 @@ for {set r 0} {$r < $rows} {incr r} {
         w $finger_width l 0.5 nf $fingers viagt 100 viagb 100 viasrc 0
 }
 
+# The generator names its cell with a random suffix. A fixed name keeps the GDS
+# the same from run to run and apart from the other blocks' generated cells.
+set count 0
+foreach cell [cellname list children pt_switch] {
+    cellname rename $cell pt_switch_row[incr count]
+}
+
 # GATE
 set gate_left -2.0
 set gate_right -0.6
