@@ -134,18 +134,4 @@ XM2D_7 F2D GS2D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=170 l=0.5 nf=34 ad=63.75 
 XM2D_8 F2D GS2D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=170 l=0.5 nf=34 ad=63.75 as=67.5 pd=195.5 ps=207
 XM2D_9 F2D GS2D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=170 l=0.5 nf=34 ad=63.75 as=67.5 pd=195.5 ps=207
 
-* WIRE ESTIMATES
-* These go once the bank is drawn.
-CWX X VSS 30f
-CWF0 F0 VSS 3f
-CWF1A F1A VSS 3f
-CWF1B F1B VSS 3f
-CWF2A F2A VSS 3f
-CWF2B F2B VSS 3f
-CWF2C F2C VSS 3f
-CWF2D F2D VSS 3f
-CWG0 G0 VSS 5f
-CWG1 G1 VSS 5f
-CWG2 G2 VSS 5f
-
 .ends pt_capbank
