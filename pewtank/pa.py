@@ -107,6 +107,7 @@ class Result:
     duty_code: int
     cap_code: int
     vdd: float
+    vddpa: float
     pout_dbm: float
     drain_efficiency_pct: float
     vds_peak_v: float
@@ -114,15 +115,10 @@ class Result:
     pdc_vddpa_mw: float
     h2_rejection_db: float
     duty_g: float
-    vddpa: float = None
     bank_float_min_v: float = 0.0
     duty_spread: float = 0.0
     vdd_ripple_pct: float = 0.0
     vddg_rise_ns: float = 0.0
-
-    def __post_init__(self):
-        if self.vddpa is None:
-            self.vddpa = self.vdd
 
     @property
     def supply(self):
@@ -309,8 +305,9 @@ class Trim:
             else:
                 below = max(below, result.duty_code)
 
+        # the first guess is the duty code of the cap runs
         while above - below > 1:
-            code = CAP_DUTY if below < CAP_DUTY < above and not self.bracketed(cap) else (below + above) // 2
+            code = (below + above) // 2 if self.bracketed(cap) else CAP_DUTY
             if self.over(self.at(code, cap, PEAK_SUPPLY)):
                 above = code
             else:
@@ -356,8 +353,7 @@ def main():
         chosen = trim.search()
     except TrimError as error:
         raise SystemExit(f"pa: {error}") from error
-    order = lambda key: (key[2].vdd, key[2].vddpa, key[1], key[0])
-    for (duty, cap, supply) in sorted(trim.results, key=order):
+    for duty, cap, supply in sorted(trim.results, key=lambda key: (key[2].vdd, key[2].vddpa, key[1], key[0])):
         result = trim.results[duty, cap, supply]
         print(f"# trim run at {supply}: duty code {duty}, cap code {cap}, "
               f"{result.pout_dbm:.2f} dBm, {result.drain_efficiency_pct:.1f} %, peak {result.vds_peak_v:.3f} V")

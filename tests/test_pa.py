@@ -136,3 +136,32 @@ def test_missing_vddg_fails(tmp_path):
     np.savetxt(path, rows, header=header, comments="")
     with pytest.raises(pa.measure.MeasureError, match="lacks"):
         pa.measure.read_wrdata(path, pa.VECTORS)
+
+
+# BENCH
+
+def fake_simulate(calls):
+    def simulate(folder, duty, cap, supply):
+        calls.append((duty, cap, supply))
+        return pa.Result(duty_code=duty, cap_code=cap, vdd=supply.vdd, vddpa=supply.vddpa,
+                         pout_dbm=15 + 0.1 * duty - 0.1 * (cap - 4) ** 2, drain_efficiency_pct=55,
+                         vds_peak_v=(4.3 + 0.1 * duty) * supply.vddpa / 1.89, pdc_vdd_mw=60,
+                         pdc_vddpa_mw=70, h2_rejection_db=22, duty_g=0.2 + 0.02 * duty)
+    return simulate
+
+
+@pytest.mark.parametrize("vdd, vddpa, extra", [("1.8", "1.8", 0), ("1.89", "1.89", 0), ("1.75", "1.8", 1)])
+def test_bench_judges_the_own_codes_at_its_supply(monkeypatch, capsys, tmp_path, vdd, vddpa, extra):
+    calls = []
+    monkeypatch.setattr(pa, "simulate", fake_simulate(calls))
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": vdd,
+                        "SIGNOFF_VDDPA": vddpa}.items():
+        monkeypatch.setenv(name, value)
+    pa.main()
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert out["duty_code"] == "6"
+    assert out["cap_code"] == "4"
+    assert out["vds_peak_v"] == f"{(4.3 + 0.6) * float(vddpa) / 1.89:.4f}"
+    assert out["trim_runs"] == str(len(calls))
+    assert len(calls) == 3 + 5 + 1 + extra <= pa.TRIM_RUNS
+    assert calls[-1] == (6, 4, Supply(vdd, vddpa))
