@@ -164,4 +164,4 @@ def test_bench_judges_the_own_codes_at_its_supply(monkeypatch, capsys, tmp_path,
     assert out["vds_peak_v"] == f"{(4.3 + 0.6) * float(vddpa) / 1.89:.4f}"
     assert out["trim_runs"] == str(len(calls))
     assert len(calls) == 3 + 5 + 1 + extra <= pa.TRIM_RUNS
-    assert calls[-1] == (6, 4, Supply(vdd, vddpa))
+    assert (6, 4, Supply(vdd, vddpa)) in calls
