@@ -74,18 +74,12 @@ def peak_to_peak(time, value, start, stop):
 
 
 def mean_drift(time, value, start, period):
-    """Largest departure of the one-period mean from that of the first period.
-
-    The means are taken over every whole period from start to the end of the run.
-    """
-    count = int((time[-1] - start) / period + 1e-6)
-    if count < 2:
-        raise MeasureError(f"the run holds {count} whole periods after {start:.4g} s, too few for a drift")
-
-    # the last window may pass the end of the run by a rounding error
-    means = [mean(time, value, start + k * period, min(start + (k + 1) * period, time[-1]))
-             for k in range(count)]
-    return float(max(abs(m - means[0]) for m in means))
+    """Movement of the one-period mean from the period at start to the last period of the run."""
+    end = time[-1]
+    if end - start < 2 * period:
+        raise MeasureError(f"the run holds less than two periods after {start:.4g} s, too few for a drift")
+    first = mean(time, value, start, start + period)
+    return float(abs(mean(time, value, end - period, end) - first))
 
 
 def harmonic(time, value, frequency, order, start, periods):

@@ -306,6 +306,14 @@ def test_mean_drift_of_a_late_step(sign):
     assert measure.mean_drift(time, 1.8 + ripple, 2 * PERIOD, PERIOD) == pytest.approx(0.0, abs=1e-5)
 
 
+def test_mean_drift_is_taken_at_the_end_of_the_run():
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    bump = np.where((time > 8 * PERIOD) & (time < 12 * PERIOD), 0.05, 0.0)
+    late = np.where(time > 19 * PERIOD, 0.02, 0.0)
+    assert measure.mean_drift(time, 1.8 + bump, 2 * PERIOD, PERIOD) == pytest.approx(0.0, abs=1e-6)
+    assert measure.mean_drift(time, 1.8 + late, 2 * PERIOD, PERIOD) == pytest.approx(0.02, abs=1e-4)
+
+
 def test_mean_drift_needs_two_periods():
     time = np.arange(0, 3 * PERIOD, 1e-12)
     with pytest.raises(MeasureError, match="too few"):
