@@ -98,14 +98,20 @@ cellname create pt_capbank
 load pt_capbank -silent
 
 # bus lines, centres of the gate lines by bit
-set gate_lines {-8.0 -10.0 -12.0}
+# X and VSS carry the bank current, so each is two metals joined by a via array.
+set gate_lines {-10.0 -12.0 -14.0}
+set vdd_line -7.75
 set right_end 320
-pin VSS metal3 -1.5 -4 $right_end -1
-pin VDD metal3 -1.5 -6.5 $right_end -5
+pin VSS metal3 -1.5 -6 $right_end -1
+rect metal4 -1.5 -6 $right_end -1
+rect via3 -1.3 -5.8 [expr {$right_end - 0.2}] -1.2
+pin VDD metal3 -1.5 [expr {$vdd_line - 0.75}] $right_end [expr {$vdd_line + 0.75}]
 foreach line $gate_lines {
     rect metal3 -1.5 [expr {$line - 0.5}] $right_end [expr {$line + 0.5}]
 }
-pin X metal4 8 94 $right_end 97
+pin X metal4 8 94 $right_end 100
+rect metal5 8 94 $right_end 100
+rect via4 8.5 94.5 [expr {$right_end - 0.5}] 99.5
 
 # bank cells 0, 1A-1B, 2A-2D
 set column 0
@@ -118,8 +124,8 @@ foreach {bit node} {0 F0 1 F1A 1 F1B 2 F2A 2 F2B 2 F2C 2 F2D} {
     set line [lindex $gate_lines $bit]
     rect metal2 [expr {$x + 16.2}] [expr {$line - 0.35}] [expr {$x + 16.8}] 0
     rect via2 [expr {$x + 16.36}] [expr {$line - 0.14}] [expr {$x + 16.64}] [expr {$line + 0.14}]
-    rect metal2 [expr {$x + 18.2}] -6.1 [expr {$x + 18.8}] 0
-    rect via2 [expr {$x + 18.36}] -5.89 [expr {$x + 18.64}] -5.61
+    rect metal2 [expr {$x + 18.2}] [expr {$vdd_line - 0.35}] [expr {$x + 18.8}] 0
+    rect via2 [expr {$x + 18.36}] [expr {$vdd_line - 0.14}] [expr {$x + 18.64}] [expr {$vdd_line + 0.14}]
     incr column
 }
 
@@ -129,49 +135,52 @@ rect metal4 8.615 92.9 29.925 94.5
 rect metal3 10 -4 30 71.5
 
 # CODE BUFFERS
-# Two inverters a bit, P above N, each device with its own guard ring.
-set vss_rail -21.65
-set vdd_rail -14.7
+# Two inverters a bit, P above N, each device with its own guard ring. The rows are placed
+# relative to the N row centre.
+set row -23.0
+set vss_rail [expr {$row - 1.65}]
+set vdd_rail [expr {$row + 5.3}]
 rect metal1 -1.3 [expr {$vss_rail - 0.25}] 20 [expr {$vss_rail + 0.25}]
 rect metal1 0.5 [expr {$vdd_rail - 0.2}] 20 [expr {$vdd_rail + 0.2}]
-rect nwell 1.945 -18.115 18.555 -15.085
+rect nwell 1.945 [expr {$row + 1.885}] 18.555 [expr {$row + 4.915}]
 
 foreach bit {0 1 2} {
     set line [lindex $gate_lines $bit]
     set first [expr {3 + 6 * $bit}]
     set second [expr {$first + 2.5}]
-    foreach x [list $first $second] suffix {a b} {
-        place sky130_fd_pr__nfet_01v8 $x -20 w 0.42 l 0.15 viagl 100
-        place sky130_fd_pr__pfet_01v8 $x -16.6 w 0.84 l 0.15 viagl 100
-        rect metal1 [expr {$x - 0.145}] -19.63 [expr {$x + 0.145}] -17.225
+    foreach x [list $first $second] {
+        place sky130_fd_pr__nfet_01v8 $x $row w 0.42 l 0.15 viagl 100
+        place sky130_fd_pr__pfet_01v8 $x [expr {$row + 3.4}] w 0.84 l 0.15 viagl 100
+        rect metal1 [expr {$x - 0.145}] [expr {$row + 0.37}] [expr {$x + 0.145}] [expr {$row + 2.775}]
+        rect metal1 [expr {$x + 0.105}] [expr {$row - 0.115}] [expr {$x + 0.72}] [expr {$row + 0.115}]
+        rect metal1 [expr {$x + 0.48}] [expr {$row - 0.115}] [expr {$x + 0.72}] [expr {$row + 3.515}]
+        rect metal1 [expr {$x + 0.105}] [expr {$row + 3.285}] [expr {$x + 0.72}] [expr {$row + 3.515}]
+        rect metal1 [expr {$x - 0.905}] [expr {$row - 0.115}] [expr {$x - 0.105}] [expr {$row + 0.115}]
+        rect metal1 [expr {$x - 0.905}] [expr {$row + 3.285}] [expr {$x - 0.105}] [expr {$row + 3.515}]
+        rect metal1 [expr {$x - 0.905}] [expr {$vss_rail - 0.2}] [expr {$x - 0.675}] [expr {$row - 0.9}]
+        rect metal1 [expr {$x - 0.905}] [expr {$row + 4.6}] [expr {$x - 0.675}] [expr {$vdd_rail + 0.2}]
+
         # the unused gate contacts are grown to the metal 1 minimum area
-        rect metal1 [expr {$x - 0.145}] -20.66 [expr {$x + 0.145}] -20.37
-        rect metal1 [expr {$x - 0.145}] -15.975 [expr {$x + 0.145}] -15.685
-        rect metal1 [expr {$x + 0.105}] -20.115 [expr {$x + 0.72}] -19.885
-        rect metal1 [expr {$x + 0.48}] -20.115 [expr {$x + 0.72}] -16.485
-        rect metal1 [expr {$x + 0.105}] -16.715 [expr {$x + 0.72}] -16.485
-        rect metal1 [expr {$x - 0.905}] -20.115 [expr {$x - 0.105}] -19.885
-        rect metal1 [expr {$x - 0.905}] -16.715 [expr {$x - 0.105}] -16.485
-        rect metal1 [expr {$x - 0.905}] [expr {$vss_rail - 0.2}] [expr {$x - 0.675}] -20.9
-        rect metal1 [expr {$x - 0.905}] -15.4 [expr {$x - 0.675}] [expr {$vdd_rail + 0.2}]
+        rect metal1 [expr {$x - 0.145}] [expr {$row - 0.66}] [expr {$x + 0.145}] [expr {$row - 0.37}]
+        rect metal1 [expr {$x - 0.145}] [expr {$row + 4.025}] [expr {$x + 0.145}] [expr {$row + 4.315}]
     }
-    pin C$bit metal1 [expr {$first - 0.145}] -19.0 [expr {$first + 0.145}] -18.7
-    rect metal1 [expr {$first + 0.48}] -18.55 [expr {$second + 0.145}] -18.3
+    pin C$bit metal1 [expr {$first - 0.145}] [expr {$row + 1.0}] [expr {$first + 0.145}] [expr {$row + 1.3}]
+    rect metal1 [expr {$first + 0.48}] [expr {$row + 1.45}] [expr {$second + 0.145}] [expr {$row + 1.7}]
 
     # output to a gate line
-    rect metal1 [expr {$second + 0.44}] -17.95 [expr {$second + 0.76}] -17.59
-    rect via1 [expr {$second + 0.47}] -17.9 [expr {$second + 0.73}] -17.64
-    rect metal2 [expr {$second + 0.3}] -17.95 [expr {$second + 0.9}] [expr {$line + 0.35}]
+    rect metal1 [expr {$second + 0.44}] [expr {$row + 2.05}] [expr {$second + 0.76}] [expr {$row + 2.41}]
+    rect via1 [expr {$second + 0.47}] [expr {$row + 2.1}] [expr {$second + 0.73}] [expr {$row + 2.36}]
+    rect metal2 [expr {$second + 0.3}] [expr {$row + 2.05}] [expr {$second + 0.9}] [expr {$line + 0.35}]
     rect via2 [expr {$second + 0.46}] [expr {$line - 0.14}] [expr {$second + 0.74}] [expr {$line + 0.14}]
 }
 
 # supply stubs to the bus lines
 rect metal2 -1.3 [expr {$vss_rail - 0.25}] -0.7 -1.5
 rect via1 -1.13 [expr {$vss_rail - 0.13}] -0.87 [expr {$vss_rail + 0.13}]
-rect via2 -1.14 -2.64 -0.86 -2.36
-rect metal2 0.5 [expr {$vdd_rail - 0.2}] 1.1 -5.4
+rect via2 -1.14 -3.64 -0.86 -3.36
+rect metal2 0.5 [expr {$vdd_rail - 0.2}] 1.1 [expr {$vdd_line + 0.35}]
 rect via1 0.67 [expr {$vdd_rail - 0.13}] 0.93 [expr {$vdd_rail + 0.13}]
-rect via2 0.66 -5.89 0.94 -5.61
+rect via2 0.66 [expr {$vdd_line - 0.14}] 0.94 [expr {$vdd_line + 0.14}]
 
 # OUTPUT
 select top cell
