@@ -13,7 +13,7 @@ BCK clksrc 0 v = max(v(clkrun), v(clkstop))
 RCK clksrc clk 50
 
 * ENABLE AND CODE
-* Code 0 is held for 108 periods while the ramp settles, then each code for 4.
+* Code 0 is held for 108 periods, so any drift shows, then each code for 4.
 VEN ensrc 0 pwl(0 0 0.1n 0 0.2n {vdd})
 REN ensrc en 1k
 VD0 d0src 0 pwl(
@@ -40,7 +40,11 @@ RD1 d1src d1 1k
 RD2 d2src d2 1k
 RD3 d3src d3 1k
 
-XDUT clk en d0 d1 d2 d3 p vdd 0 pt_duty
+* VDDG taken as down, so RUN follows EN and the clock alone
+VLOW low 0 {vdd}
+
+XDUT clk en d0 d1 d2 d3 low p run vdd 0 pt_duty
+CRUN run 0 20f  ; header ramp logic
 
 * PREDRIVER FIRST INVERTER
 XLOADP q p vload vload sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -50,13 +54,13 @@ CQ q 0 10f  ; next predriver stage
 
 .control
 set num_threads=1
-save v(p) v(xdut.ramp) v(vdd) vdd#branch
+save v(p) v(run) v(vdd) vdd#branch
 tran 1p 75.4167n 0 10p
 
 * DUTY PER CODE
 * Duty is the share of 1 ps samples above half supply over the last two
 * periods of each code, so a period with no crossing counts as duty 0.
-linearize v(p) v(xdut.ramp) v(vdd) vdd#branch
+linearize v(p) v(run) v(vdd) vdd#branch
 let supply = mean(v(vdd))
 let high = v(p) gt (supply/2)
 let period = 416.6667
@@ -95,13 +99,13 @@ if step_in_range lt 0
   let step_in_range = 1
 end
 
-* SUPPLY POWER AND RAMP
+* SUPPLY POWER AND RUN
 * Power is the mean over all sixteen codes, four periods each.
 let sweep_first = floor((108 - 4)*period + 0.5)
 let sweep_last = floor((108 + 15*4)*period + 0.5)
 let current = vdd#branch[sweep_first, sweep_last-1]
 let power_mw = -1000*supply*mean(current)
-let ramp_v = v(xdut.ramp)[floor((108-2)*period + 0.5)]
+let run_v = v(run)[floor((108-2)*period + 0.5)]
 
 * LIMITER
 * Longest run of samples above half supply around the stopped clock.
@@ -130,7 +134,7 @@ echo "duty_p_max = $&duty_max"
 echo "duty_p_step_min = $&step_min"
 echo "duty_p_step_max_in_range = $&step_in_range"
 echo "pdc_duty_mw = $&power_mw"
-echo "ramp_settled_v = $&ramp_v"
+echo "run_settled_v = $&run_v"
 echo "limiter_ontime_ns = $&ontime_ns"
 let code = 0
 while code < 16

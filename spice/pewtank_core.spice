@@ -1,11 +1,13 @@
 .subckt pewtank_core CLK EN DUTY0 DUTY1 DUTY2 DUTY3 CTRIM0 CTRIM1 CTRIM2 X SW VDD VSS
-Xduty CLK EN DUTY0 DUTY1 DUTY2 DUTY3 P VDD VSS pt_duty
+Xduty CLK EN DUTY0 DUTY1 DUTY2 DUTY3 LOW P RUN VDD VSS pt_duty
 Xpredrv P Q VDD VSS pt_predrv
-Xfinal Q G VDD VSS pt_final
+Xfinal Q G RUN LOW VDD VSS pt_final
 Xswitch G SW VSS pt_switch
 Xbank X CTRIM0 CTRIM1 CTRIM2 VDD VSS pt_capbank
 
 * WIRE ESTIMATES
 Cwire_p P VSS 5f       ; duty generator to predriver, about 40 um
 Cwire_q Q VSS 20f      ; predriver to final stages, about 100 um of wide metal
+Cwire_run RUN VSS 5f   ; duty generator to the header's ramp
+Cwire_low LOW VSS 5f
 .ends pewtank_core

@@ -1,9 +1,92 @@
-.subckt pt_final Q G VDD VSS
+.subckt pt_final Q G RUN LOW VDD VSS
+
+* HEADER
+* 1.5 mm drops about 40 mV at the stages' 30 mA. Instances stay below 255 um so
+* ngspice bins them like the final stages.
+XHEAD_1 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD_2 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD_3 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD_4 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD_5 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD_6 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+
+* RAMP
+* HG is pulled down by a constant current through the Miller capacitor from VDDG, so
+* VDDG rises at I/C whatever the header's threshold and load. The same loop pulls HG up
+* at a larger current when RUN falls, against the pull-down below.
+XRAMP_C1 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  ; 2 pF each; with the header's C_gd about 4.5 pF
+XRAMP_C2 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
+XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XDN_SRC0 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; seven units, about 380 uA
+XDN_SRC1 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC2 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC3 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC4 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC5 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC6 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FAST START
+* While VDDG is still below LOW's threshold, a current five times the ramp's takes HG
+* through the header's dead band, so the ramp starts within about 3 ns of RUN. VDDG
+* steps to about 0.5 V, below the switch's threshold, before the slow ramp takes over.
+XFAST_SRC FAST_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=10.44 pd=58.6 ps=78.1
+XFAST_SW1 HG RUN FAST_MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFAST_SW2 FAST_MID LOW FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB_N PBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB_P PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC0 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 24 units, about 1.3 mA
+XUP_SRC1 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC2 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC3 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC4 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC5 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC6 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC7 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC8 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC9 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC10 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC11 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC12 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC13 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC14 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC15 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC16 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC17 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC18 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC19 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC20 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC21 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC22 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC23 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SW HG RUN UP_TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PULL-DOWN AND CLAMP
+* With the clock stopped the stages draw only leakage, so VDDG is discharged here.
+* The clamp holds G once VDDG is down, when stage 8 can no longer drive it.
+XRUNB_P RUN_B RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRUNB_N RUN_B RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPULL VDDG RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.4  ; about 10 mA at full VDDG
+XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; low threshold, so LOW falls near 0.4 V, below the switch's threshold
+XSENSE_P SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSENSEB_P SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSENSEB_N SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOW_P LOW SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLOW_N LOW SENSE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHOLD_P1 HOLD_MID RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XHOLD_P2 HOLD LOW_B HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XHOLD_N1 HOLD RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHOLD_N2 HOLD LOW_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOWB_P LOW_B LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLOWB_N LOW_B LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLAMP G HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.4  ; about 50 ohm against X's ring through C_gd
 
 * STAGE 7
 XN7 B Q VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.27 pd=187 ps=202.5
-XP7_1 B Q VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
-XP7_2 B Q VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
+XP7_1 B Q VDDG VDDG sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
+XP7_2 B Q VDDG VDDG sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
 
 * STAGE 8
 * Sized for 20-80 % edges under 40 ps at ss_hot into the switch gate (about
@@ -12,41 +95,88 @@ XP7_2 B Q VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd
 * widest bin ends at 1010 um.
 XN8_1 G B VSS VSS sky130_fd_pr__nfet_01v8 w=195 l=0.15 nf=26 ad=28.27 as=30.45 pd=202.5 ps=218.1
 XN8_2 G B VSS VSS sky130_fd_pr__nfet_01v8 w=195 l=0.15 nf=26 ad=28.27 as=30.45 pd=202.5 ps=218.1
-XP8_1 G B VDD VDD sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
-XP8_2 G B VDD VDD sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
-XP8_3 G B VDD VDD sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
-XP8_4 G B VDD VDD sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
+XP8_1 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
+XP8_2 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
+XP8_3 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
+XP8_4 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
 
-* DECOUPLING
-* 24 units, 43 pF. A G rising edge takes about 7.5 pC in some 50 ps, and with a
-* 0.5 ohm, 0.5 nH feed this holds the local rail within about 80 mV at tt.
-XC1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC5 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC8 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC9 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC10 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC11 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC12 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC13 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC14 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC15 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC16 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC17 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC21 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC22 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC23 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC24 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* VDDG DECOUPLING
+* 24 units, 43 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
+* in some 50 ps.
+XCG1 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG2 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG3 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG4 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG5 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG6 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG7 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG8 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG9 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG10 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG11 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG12 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG13 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG14 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG15 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG16 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG17 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG18 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG19 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG20 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG21 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG22 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG23 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG24 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* VDD DAMPING
+* The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
+* resonance's impedance keeps its Q near 2, and is too slow to help a G edge.
+XDAMP_R VDD DAMP sky130_fd_pr__res_generic_po w=20 l=1.25  ; 3.0 ohm
+XCD1 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 40 units, 72 pF
+XCD2 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD4 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD5 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD6 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD7 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD8 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD9 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD10 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD11 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD12 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD13 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD14 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD15 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD16 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD17 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD18 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD19 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD20 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD21 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD22 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD23 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD24 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD25 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD26 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD27 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD28 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD29 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD30 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD31 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD32 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD33 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD34 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD35 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD36 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD37 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD38 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD39 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD40 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * WIRE ESTIMATES
 CWIRE_B B VSS 50f
 * strap from the final stage along the switch gate fingers
 CWIRE_G G VSS 150f
+CWIRE_VDDG VDDG VSS 100f
+CWIRE_HG HG VSS 30f
 .ends
