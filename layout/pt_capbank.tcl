@@ -56,8 +56,9 @@ for {set j 0} {$j < 10} {incr j} {
         rect via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$low + 1.95}]
     }
     rect metal2 -12.8 [expr {$y + 0.3}] 12.8 [expr {$y + 2.3}]
-    rect via2 -3.8 [expr {$y + 0.45}] 3.8 [expr {$y + 2.15}]
+    rect via2 -5.8 [expr {$y + 0.45}] 5.8 [expr {$y + 2.15}]
     rect metal2 -19 [expr {$y - 2.3}] 13.6 [expr {$y - 0.3}]
+    rect via2 -18.8 [expr {$y - 2.15}] -6.8 [expr {$y - 0.45}]
 
     # source bar to the guard ring
     rect metal1 -14.4 [expr {$y - 2.3}] -13.95 [expr {$y - 0.3}]
@@ -65,12 +66,17 @@ for {set j 0} {$j < 10} {incr j} {
 }
 
 # spines, and the guard ring metal joined across the shared rings
+# The F spine and the VSS plates beside it are wide because the bank current runs the
+# length of the stack. Only capacitance is extracted, so their resistance is estimated
+# by hand in the level above.
 rect metal1 -14.215 0.025 -13.985 69.275
 rect metal2 -19 -4 -14 69.3
-rect metal3 -19 -4 -14.5 69.3
-rect via2 -18.8 -3.8 -14.7 69.1
+rect via2 -18.8 -3.8 -14.2 69.1
+rect metal3 -19 -4 -6.6 69.3
+rect metal4 -19 -4 -6.6 69.3
+rect via3 -18.8 -0.5 -6.8 69.1
 rect metal2 14.6 0.5 15.3 68.9
-rect metal3 -4 3.765 4 71.6
+rect metal3 -6 3.765 6 71.6
 
 # gate and bias resistors
 place sky130_fd_pr__res_high_po_0p35 16.5 18.65 l 30
