@@ -2,7 +2,7 @@
 Xduty CLK EN DUTY0 DUTY1 DUTY2 DUTY3 LOW P RUN VDD VSS pt_duty
 Xpredrv P Q VDD VSS pt_predrv
 Xfinal Q G RUN LOW VDD VSS pt_final
-Xswitch G SW VSS pt_switch
+Xswitch G SW_DRAIN VSS_SOURCE pt_switch
 Xbank X CTRIM0 CTRIM1 CTRIM2 VDD VSS pt_capbank
 
 * WIRE ESTIMATES
@@ -10,4 +10,10 @@ Cwire_p P VSS 5f       ; duty generator to predriver, about 40 um
 Cwire_q Q VSS 20f      ; predriver to final stages, about 100 um of wide metal
 Cwire_run RUN VSS 5f   ; duty generator to the header's ramp
 Cwire_low LOW VSS 5f
+
+* SWITCH STRAPS
+* Extraction gives capacitance only, so the drawn switch's strap resistance is
+* estimated from its geometry at the typical corner and kept here.
+Rstrap_drain SW_DRAIN SW 0.14     ; drain taps, metal 3 lines and the metal 4/5 bus to the SW pin
+Rstrap_source VSS_SOURCE VSS 0.14 ; source strips and the metal 2/3 straps to the VSS bus
 .ends pewtank_core

@@ -19,13 +19,12 @@ XRAMP_C2 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
 XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XDN_SRC0 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; seven units, about 380 uA
+XDN_SRC0 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; six units, about 330 uA
 XDN_SRC1 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN_SRC2 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN_SRC3 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN_SRC4 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN_SRC5 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN_SRC6 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FAST START
@@ -62,6 +61,14 @@ XUP_SRC21 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 XUP_SRC22 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUP_SRC23 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUP_SW HG RUN UP_TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* RAMP END
+* In deep triode the header needs a large gate swing for the last few tens of mV,
+* so once HG is below about 0.65 V it is pulled to ground at once.
+XEND_P END HG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; trips near 0.65 V, below the ramp's plateau
+XEND_N END HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNAP_SW1 HG RUN SNAP_MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNAP_SW2 SNAP_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PULL-DOWN AND CLAMP
 * With the clock stopped the stages draw only leakage, so VDDG is discharged here.
