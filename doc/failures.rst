@@ -29,6 +29,15 @@ Driver and switch
   measured value to a sentinel before its meas and prints a note instead of a
   figure when a period is not measured.
 
+- **The drawn switch's drain wiring broke the C_ds budget.** The first drawing kept
+  1.8 mm with the kit generator's metal 1 on every strip, and its drain wiring
+  extracted at 0.29 pF, so C_ds was 1.004 pF at ss_hot against 0.85 pF (``switch``
+  bench on the extracted netlist). The drain strips now carry no metal 1 and are
+  tapped up to metal 3 lines under a metal 4/5 strap, which cut the wiring per um by
+  about a quarter, and the switch is 1.62 mm (2 rows of 36 fingers). C_ds is now
+  0.824 to 0.842 pF extracted, and R_on rose to 2.39 ohm at tt and 3.39 ohm at
+  ss_hot.
+
 Trim and tuning
 ---------------
 
@@ -86,3 +95,52 @@ Whole circuit
   at ss_cold and ss_hot and failed the output-power row at ss_cold (13.0 dBm), so it
   was not taken. The lock's operating point shifted with small loads on the clock
   nodes, which is where the next attempt has to start.
+
+Duty generator and soft start
+-----------------------------
+
+- **The stretch stage closed the precharge window at ss_cold.** With the ramp gone
+  from the delay path, ``dutygen`` at ss_cold still lost its pulses and tripped the
+  limiter every few ns. The stretch stage delays clk_wide's falling edge by its
+  own discharge time, which at ss_cold came to nearly half a period, so clk_wide
+  dipped only to 0.3 V for about 100 ps and the fixed and starved nodes never
+  precharged. A and B then stayed high and P stayed high until the limiter
+  tripped. Larger bias decoupling (1.8 pF) did not help. The stretch stage now
+  has 58 legs instead of 39.
+- **The duty law could not span every corner.** Without the stretch stage the law
+  was clean and monotonic at every corner but the duty at P fell to 0.19 at
+  ss_cold code 15 and rose to 0.47 at ff_cold code 0. A fit of duty against
+  1/(leg count) showed that no choice of fixed legs and binary weights met duty
+  at most 0.30, at least 0.45 and steps of at most 0.05 at all four corners, with
+  the leg current about three times lower at ss_cold than at ff_cold. Three changes
+  to the spread were tried on ``dutygen``: a resistor-fed bias ((VDD - V_GS)/R)
+  made ss_hot worse (top code 0.367); a V_GS/R reference had too little headroom
+  at 1.71 V and settled with 0.2 V across its resistor; weaker precharge devices
+  lost the precharge against the always-on legs. What worked is the stretch stage
+  kept at 58 legs, whose delay grows at the slow corners and lifts their duty, with
+  eight always-on legs and twice the leg current (bias PMOS 5.8 um).
+- **Narrow pulses still die in the driver at the ss corners.** In the ``duty``
+  bench (whole circuit, schematic) at ss_cold, codes 0 to 6 give no pulse at G
+  although ``dutygen`` shows P pulsing from code 4 (duty 0.10 at P), and code 7
+  pulses only in some periods. The duty at G is 0.04 to 0.08 below the duty at P
+  at ss_cold and ss_hot, and 0.01 above it at ff_cold, because the leading edge of
+  a pulse runs through the slower devices of every stage. At ss_hot the top code
+  reaches 0.446 at G, just under 0.45. Half a unit more on D3 lifted it to 0.454
+  but moved the first code that reaches G at ss_hot to 0.315, above 0.30, so it
+  was not kept. The next step is the predriver's and final stages' P/N ratios,
+  to shorten the leading edge at the slow corners.
+- **LOW had the wrong sense.** The first pt_final drove LOW from one inverter on its
+  sense node, so LOW read VDDG as up when it was down and RUN never rose (tt run of
+  the whole circuit with VDDG at 0 throughout). LOW now has a second inverter.
+- **The header ramp started 16 ns late.** HG has to fall by the header's threshold
+  before VDDG moves, and with the Miller capacitor and the header's C_gs that took
+  16 ns at 330 uA at tt. While LOW is high, a current five times the ramp's now
+  takes HG through the dead band, so VDDG starts within about 3 ns and steps to
+  about 0.5 V, below the switch's threshold, before the slow ramp takes over.
+- **The ramp's tail moved the duty and output for 20 ns.** In deep triode the
+  header needs a large gate swing for the last tens of mV, so VDDG crept up until
+  45 ns at tt and the duty at G drifted with it. HG is now pulled to ground once it
+  is below about 0.65 V. The first version of that detector tripped near 1.1 V, on
+  the ramp's plateau, so the ramp ended within 5 to 7 ns and the start-up peak at
+  ff_cold reached 6.40 V at duty code 8 (5.54 V with the slow ramp).
+
