@@ -6,7 +6,7 @@ pewtank duty bench: duty code 0 to 15 at the switch gate, cap code 4
 .param segment={6*period}
 * code 0 until VDDG has settled at the slowest corner; lengthen freely, the post script
 * finds every code change from v(duty0_src)
-.param hold=40n
+.param hold=45n
 
 * SUPPLIES
 * pad, bond wire and package
@@ -44,8 +44,8 @@ Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtan
 Rload rfout 0 50
 
 .options method=gear maxord=2
-* 2 ps is also the largest step
-.tran 2p {hold+15*segment}
+* 3 ps largest step: duty moved by at most 0.0013 against 2 ps
+.tran 2p {hold+15*segment} 0 3p
 .save v(xpa.xcore.g) v(xpa.xcore.xfinal.vddg) v(duty0_src)
 .control
 set num_threads=1

@@ -3,8 +3,11 @@ pewtank stopped clock bench: CLK held low for 10 ns mid-burst, then resumed
 .include spice/pewtank.spice
 
 .param period=416.6667p
-.param settle=30n
-.param duty_code=8
+.param settle=45n
+* Duty code near each corner's trim at 1.89 V: the bench runs at ff_cold and ss_hot,
+* so the code follows the temperature.
+.param duty_cold=3
+.param duty_hot=13
 .param cap_code=4
 .param before={floor(settle/period+0.5)+12}
 .param stop_at={before*period}
@@ -32,10 +35,10 @@ Ven en_src 0 pwl(0 0 100p {vdd})
 Ren en_src en 1k
 
 * CODES
-Vduty0 duty0_src 0 {vdd*(floor(duty_code)-2*floor(duty_code/2))}
-Vduty1 duty1_src 0 {vdd*(floor(duty_code/2)-2*floor(duty_code/4))}
-Vduty2 duty2_src 0 {vdd*(floor(duty_code/4)-2*floor(duty_code/8))}
-Vduty3 duty3_src 0 {vdd*(floor(duty_code/8)-2*floor(duty_code/16))}
+Bduty0 duty0_src 0 v = temper > 20 ? {vdd*(floor(duty_hot)-2*floor(duty_hot/2))} : {vdd*(floor(duty_cold)-2*floor(duty_cold/2))}
+Bduty1 duty1_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/2)-2*floor(duty_hot/4))} : {vdd*(floor(duty_cold/2)-2*floor(duty_cold/4))}
+Bduty2 duty2_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/4)-2*floor(duty_hot/8))} : {vdd*(floor(duty_cold/4)-2*floor(duty_cold/8))}
+Bduty3 duty3_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/8)-2*floor(duty_hot/16))} : {vdd*(floor(duty_cold/8)-2*floor(duty_cold/16))}
 Rduty0 duty0_src duty0 1k
 Rduty1 duty1_src duty1 1k
 Rduty2 duty2_src duty2 1k

@@ -9,6 +9,7 @@ from pewtank import measure
 PERIOD = 1 / 2.4e9
 READ_PERIODS = 3             # the last periods of each code
 CODES = 16
+LOOKBACK = 10e-9            # VDDG must hold still over this span before the first reading
 GATE = "v(xpa.xcore.g)"
 VDDG = "v(xpa.xcore.xfinal.vddg)"
 CODE_BIT = "v(duty0_src)"    # bit 0 toggles at every code change
@@ -24,13 +25,25 @@ def windows(time, bit, vdd):
     return [end - READ_PERIODS * PERIOD for end in ends]
 
 
+def settling(time, vddg, first):
+    """Movement of VDDG's one-period mean over the LOOKBACK before the first reading.
+
+    Later codes load the header and move VDDG by its drop, which is not settling, so
+    only the hold is judged.
+    """
+    if first - LOOKBACK < time[0]:
+        raise measure.MeasureError(f"the hold is shorter than {LOOKBACK:.3g} s, too short to judge VDDG")
+    before = measure.mean(time, vddg, first - LOOKBACK, first - LOOKBACK + PERIOD)
+    return float(abs(measure.mean(time, vddg, first, first + PERIOD) - before))
+
+
 def sweep(data, vdd):
     time = data["time"]
     starts = windows(time, data[CODE_BIT], vdd)
     codes = [measure.duty_per_period(time, data[GATE], vdd / 2, start, PERIOD, READ_PERIODS)
              for start in starts]
     summary = measure.duty_summary(codes)
-    summary["vddg_drift"] = measure.mean_drift(time, data[VDDG], starts[0], PERIOD) / vdd
+    summary["vddg_drift"] = settling(time, data[VDDG], starts[0]) / vdd
     return summary
 
 

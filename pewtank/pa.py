@@ -16,7 +16,7 @@ LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
 F0 = 2.4e9
 PERIOD = 1 / F0
 LOAD = 50.0
-SETTLE = 30e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
+SETTLE = 45e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
 MEASURED_PERIODS = 12
 PEAK_LIMIT = 4.9         # highest peak V_ds that the trim accepts at the peak supply
 EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
@@ -53,8 +53,9 @@ Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtan
 Rload rfout 0 {load}
 
 .options method=gear maxord=2
-* 2 ps is also the largest step; 1 ps moved no figure by more than 0.3 % at twice the time
-.tran 2p {stop:.6e}
+* A 3 ps largest step read the peak 0.25 % below a 2 ps one in the stopped-clock bench;
+* 20 ps read it 1.5 % low, so the step is kept short for the peak row
+.tran 2p {stop:.6e} 0 3p
 .save {vectors}
 .control
 set num_threads=1

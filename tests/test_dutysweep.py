@@ -37,9 +37,22 @@ def test_sweep_of_known_codes(hold):
 
 
 def test_vddg_still_rising_shows_as_drift():
-    rising = lambda time: 1.70 + 0.036 * np.clip((time - 40e-9) / 30e-9, 0, 1)
+    rising = lambda time: 1.66 + 0.072 * np.clip((time - 25e-9) / 20e-9, 0, 1)
     summary = dutysweep.sweep(sweep_run(vddg=rising), VDD)
     assert 100 * summary["vddg_drift"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_load_drop_after_the_first_reading_is_not_drift():
+    dropping = lambda time: np.where(time > 42e-9, 1.69, 1.75)
+    summary = dutysweep.sweep(sweep_run(vddg=dropping), VDD)
+    assert summary["vddg_drift"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_hold_shorter_than_the_lookback_fails():
+    data = sweep_run()
+    keep = data["time"] >= 30e-9
+    with pytest.raises(measure.MeasureError, match="too short"):
+        dutysweep.sweep({name: values[keep] for name, values in data.items()}, VDD)
 
 
 def test_missing_code_edge_fails():
