@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it. Each
 finding below is kept with the run or test that now covers it. Findings R1 to R10
-come from the first review of the plan, and S1 to S3 from a second reading of the
-plan and the specification. Nothing in either review was simulated by the reviewers.
+come from the first review of the plan, S1 to S3 from a second reading of the
+plan and the specification, and R11 to R21 from the review of the first whole
+circuit. Nothing in either review was simulated by the reviewers.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +22,19 @@ plan and the specification. Nothing in either review was simulated by the review
      - high
      - On-time limiter in ``pt_duty`` that ends a pulse 300 to 700 ps into it and holds
        P low until the clock input falls.
-     - ``dutygen`` bench, row ``limiter_ontime`` (schematic, every corner). The
-       whole-circuit stopped-clock bench is not built yet and is listed in
-       ``signoff/pending``.
+     - ``dutygen`` bench, row ``limiter_ontime`` (schematic, every corner).
+       ``stopclk_high`` and ``stopclk_low`` benches (whole circuit at ff_cold and
+       ss_hot, 1.89 V), rows ``stopclk_*_ontime``, ``stopclk_*_vds`` and
+       ``stopclk_*_recovery``.
    * - R2
      - The choke and C_DC feed resonance (about 240 MHz) overshoots X's mean when EN
        rises, and kicks X when EN falls, so the peak V_ds passes 5 V.
      - high
      - RC soft start and stop on a starving device shared by the starved path.
      - ``pa`` bench at every corner at 1.89 V, where EN rises inside the run and the
-       peak is taken over the whole run (row ``vds_peak``). The EN-falling bench is
-       not built yet and is listed.
+       peak is taken over the whole run (row ``vds_peak``). ``enable`` bench (EN
+       falls mid-burst and rises 30 ns later, ff_cold and ss_hot at 1.89 V), row
+       ``enable_vds``. The RC soft start was replaced, see R11.
    * - R3
      - Codes trimmed at 1.71 V give about 5.4 V at 1.89 V, and the 1.89 V row
        re-trimmed, so it never judged the corner's own codes.
@@ -98,8 +101,9 @@ plan and the specification. Nothing in either review was simulated by the review
      - high
      - The rule for the next duty generator: after a limiter trip, G falls over about
        0.5 ns, and at start and stop G's height is ramped instead of its pulse width.
-     - Not built yet. The stopped-clock and EN benches, which hold v(SW) to 5.0 V at
-       1.89 V, are listed in ``signoff/pending``.
+     - The soft start now ramps VDDG, so G's height, not its width (R11). The
+       stopped-clock and EN benches hold v(SW) to 5.0 V at 1.89 V (rows
+       ``stopclk_*_vds`` and ``enable_vds``).
    * - S2
      - Counting a missing pulse as duty 0 let the lowest-duty row pass with no code
        between 0 and 0.34.
@@ -113,5 +117,81 @@ plan and the specification. Nothing in either review was simulated by the review
        duty and a backward step.
      - medium
      - The bench holds code 0 with EN high for 40 ns before stepping the codes.
-     - Row ``duty_settled``: the ramp node may move by at most 1 % of VDD after the
-       first reading.
+     - Row ``duty_settled``, now on VDDG (R19).
+   * - R11
+     - The RC soft start on a starving device moved the duty both ways and let
+       the pulse reach full width in 4 to 6 ns; at ff_cold and 1.89 V the start-up
+       put SW at 5.77 V.
+     - high
+     - The delay path carries no soft start. RUN from ``pt_duty`` drives a header
+       on the final stages' rail VDDG, whose slope is set in closed loop.
+     - Row ``vds_peak`` (whole run, EN rising inside it) at every corner; the duty
+       rows over corners and seeds; row ``vddg_rise`` (at least 16 ns at ss_cold and
+       ff_cold).
+   * - R12
+     - The VDD bond wire rang with the drivers' decoupling near 1.1 GHz, and the
+       duty generator shared that rail.
+     - high
+     - A 3 ohm damping branch with 72 pF on VDD in ``pt_final``, and an RC filter
+       (16 ohm, 65 pF) for ``pt_duty``.
+     - Rows ``vdd_ripple`` (``pa``), ``duty_spread`` (``duty``) and
+       ``pa_duty_spread`` (``pa``) at every corner.
+   * - R13
+     - The trim's first run broke the peak, its estimate jumped to a dead code and
+       stopped there.
+     - high
+     - The duty code is bracketed at 1.89 V and the bracket halved. A code that
+       loses its pulses is never chosen.
+     - Unit tests of the search on synthetic curves (first guess above the limit
+       with a dead code at the bottom, flat then steep peak, infeasible corner). The
+       search of the first circuit, run on the first of these, chose the dead code.
+       Row ``vds_peak`` at every corner.
+   * - R14
+     - The benches took VDDPA from VDD's value.
+     - medium
+     - Every bench takes each supply from its own parameter.
+     - Unit test of the ``pa`` deck with VDD and VDDPA unequal.
+   * - R15
+     - With the clock stopped high for 20 ns, full pulses resumed into X's ring and
+       SW reached 6.6 V.
+     - high
+     - A limiter trip or a stopped clock drops RUN, and the amplifier resumes
+       through the ramp.
+     - ``stopclk_high`` and ``stopclk_low`` benches, rows ``stopclk_*_vds``.
+   * - R16
+     - Capacitance-only extraction leaves out the switch's strap resistance.
+     - medium
+     - The straps are estimated from the drawn geometry and kept as resistors in
+       ``pewtank_core`` (0.14 ohm in the drain, 0.14 ohm in the source, typical).
+     - ``pout_typical`` on the extracted switch with those resistors.
+   * - R17
+     - An open-loop ramp on the header's gate gives a VDDG edge of about 2 ns.
+     - high
+     - A Miller capacitor from VDDG to the header's gate, discharged at a constant
+       current, with a faster current through the header's dead band and a snap
+       once the ramp has ended.
+     - Row ``vddg_rise`` at ff_cold and ss_cold.
+   * - R18
+     - With the clock stopped, VDDG stays up, so RUN returned at the first edge.
+     - high
+     - An active pull-down of VDDG while RUN is low, and RUN set again only once
+       LOW reports VDDG below about 0.5 V.
+     - ``stopclk_high`` and ``stopclk_low`` benches.
+   * - R19
+     - A duty bench that steps codes while VDDG rises reads the ramp, not the code.
+     - high
+     - The duty bench holds code 0 for 45 ns with EN high.
+     - Row ``duty_settled``: VDDG may move by at most 1 % of VDD over the 10 ns
+       before the first reading. Later codes load the header and lower VDDG by its
+       drop, which is not judged.
+   * - R20
+     - With VDDG down, nothing drives G.
+     - medium
+     - A clamp NMOS on G, on while RUN is low and LOW is high.
+     - ``enable`` bench, row ``enable_gate_low``.
+   * - R21
+     - Five halvings and three cap runs do not fit in six runs.
+     - medium
+     - Up to 10 whole-circuit runs before the model exists.
+     - Row ``trim_runs``; ``make signoff`` prints the bench times.
+
