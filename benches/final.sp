@@ -14,7 +14,10 @@ RP psrc p 300
 
 * DRIVER AND SWITCH
 XPRE p q vdd 0 pt_predrv
-XFIN q g vdd 0 pt_final
+* RUN held high, so the operating point starts with VDDG up
+VRUN run 0 {vdd}
+XFIN q g run low vdd 0 pt_final
+CLOW low 0 5f  ; duty generator's LOW input
 XSW g sw 0 pt_switch
 
 * DRAIN HOLD

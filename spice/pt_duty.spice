@@ -3,8 +3,8 @@
 * SUPPLY FILTER
 * Both delay paths run from VDDF, so the drivers' ripple on VDD does not reach the
 * delays, and the filter's drop moves both paths alike.
-XFILT_R VDD VDDF sky130_fd_pr__res_generic_po w=4 l=2.6  ; 31 ohm, about 90 mV at 3 mA
-XFILT_C1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 36 units, 65 pF, about 2 ns with the resistor
+XFILT_R VDD VDDF sky130_fd_pr__res_generic_po w=4 l=1.3  ; 16 ohm, about 50 mV at 3 mA
+XFILT_C1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 36 units, 65 pF, about 1 ns with the resistor
 XFILT_C2 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XFILT_C3 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XFILT_C4 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -410,8 +410,8 @@ XTRIP2P trip limit_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XTRIP2N trip limit_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT
-XOUT_P1 out_stack trip VDDF VDDF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; stacked pair for the predriver's 5 um gate
-XOUT_P2 P pulse_b out_stack VDDF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOUT_P1 out_stack trip VDDF VDDF sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; stacked pair, so P rises about as fast as it falls
+XOUT_P2 P pulse_b out_stack VDDF sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOUT_N1 P pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XOUT_N2 P trip VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -108,8 +108,8 @@ XP8_3 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15
 XP8_4 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15 pd=264.9 ps=280.4
 
 * VDDG DECOUPLING
-* 24 units, 43 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
-* in some 50 ps.
+* 40 units, 72 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
+* in some 50 ps, which the header cannot supply, so this sets the dip on VDDG.
 XCG1 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG3 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -134,6 +134,22 @@ XCG21 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG22 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG23 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG24 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG25 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG26 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG27 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG28 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG29 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG30 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG31 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG32 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG33 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG34 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG35 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG36 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG37 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG38 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG39 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG40 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * VDD DAMPING
 * The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
