@@ -104,20 +104,20 @@ cellname create pt_capbank
 load pt_capbank -silent
 
 # bus lines, centres of the gate lines by bit
-# X and VSS carry the bank current, so each is two metals joined by a via array.
-set gate_lines {-10.0 -12.0 -14.0}
-set vdd_line -7.75
+# X and VSS carry the whole bank current along the row, so each is wide and on two metals.
+set gate_lines {-17.0 -19.0 -21.0}
+set vdd_line -14.75
 set right_end 320
-pin VSS metal3 -1.5 -6 $right_end -1
-rect metal4 -1.5 -6 $right_end -1
-rect via3 -1.3 -5.8 [expr {$right_end - 0.2}] -1.2
+pin VSS metal3 -1.5 -13 $right_end -1
+rect metal4 -1.5 -13 $right_end -1
+rect via3 -1.3 -12.8 [expr {$right_end - 0.2}] -1.2
 pin VDD metal3 -1.5 [expr {$vdd_line - 0.75}] $right_end [expr {$vdd_line + 0.75}]
 foreach line $gate_lines {
     rect metal3 -1.5 [expr {$line - 0.5}] $right_end [expr {$line + 0.5}]
 }
-pin X metal4 8 94 $right_end 100
-rect metal5 8 94 $right_end 100
-rect via4 8.5 94.5 [expr {$right_end - 0.5}] 99.5
+pin X metal4 8 94 $right_end 110
+rect metal5 8 94 $right_end 110
+rect via4 8.5 94.5 [expr {$right_end - 0.5}] 109.5
 
 # bank cells 0, 1A-1B, 2A-2D
 set column 0
@@ -143,7 +143,7 @@ rect metal3 10 -4 30 71.5
 # CODE BUFFERS
 # Two inverters a bit, P above N, each device with its own guard ring. The rows are placed
 # relative to the N row centre.
-set row -23.0
+set row -30.0
 set vss_rail [expr {$row - 1.65}]
 set vdd_rail [expr {$row + 5.3}]
 rect metal1 -1.3 [expr {$vss_rail - 0.25}] 20 [expr {$vss_rail + 0.25}]
