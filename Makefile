@@ -6,7 +6,7 @@ BENCHES = switch final capbank dutygen duty
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 
-.PHONY: pa test pytest signoff layout design $(BENCHES) corners plots clean
+.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners plots clean
 
 # MAIN JOB
 pa:
@@ -23,6 +23,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	test -s $@
+
+# the datasheet's layout plots, drawn from the built GDS
+layout-plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do $(PYTHON_EXE) layout/render.py $$gds doc/plots/layout_$$(basename $$gds .gds).png || exit 1; done
 
 # TESTS
 test: pytest layout signoff
