@@ -28,32 +28,33 @@ Ratio", Section II) at D = 0.40 with the 50 ohm load as R.
 
 ## Results
 
-All figures are from ngspice runs of the schematic, with estimated wire loads and
-junction areas, made by `signoff run signoff/pewtank.toml` (benches `pa` and `duty`;
-`build/signoff/pewtank/spec/values.csv` marks each as schematic). No block is drawn
-yet, so no figure comes from an extracted layout, and the model is not built yet.
-Each `pa` figure is taken at the codes that the trim chose at the corner's own
-supply, and the peak row simulates those codes at 1.89 V.
+The circuit was reworked after the last complete sign-off run: the soft start moved
+from the duty generator's delay path into a header that ramps the final stages' rail
+VDDG, the duty generator got a RUN latch, a clock watch and its own filtered supply,
+the switch was drawn and is simulated from its extracted layout (1.62 mm, with 0.14
+ohm straps on each side in `pewtank_core`), the cap bank was drawn, and the trim was
+rewritten to bracket the duty code at 1.89 V. No whole `signoff run` of
+`signoff/pewtank.toml` has completed on this circuit yet, so its rows stand open as a
+group in `signoff/pending`, with every figure known to miss listed beside it.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+The figures we have for this circuit come from single runs on the schematic (whole
+circuit with the extracted switch only where noted), at a fixed duty code 8 and cap
+code 4 rather than the trimmed codes:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| output power (dBm) | at least 16 at tt, 14 elsewhere | 16.33 | 14.56 | 14.48 | 16.73 |
-| drain efficiency (%) | at least 30 | 60.9 | 61.7 | 55.1 | 71.8 |
-| peak V_ds at 1.89 V (V) | at most 5.0 | 4.83 | 4.84 | 4.87 | **5.77, missed** |
-| total DC power (mW) | at most 320 at tt | 138.0 | | | |
-| lowest duty at G | at most 0.30 | 0.261 | **0.330, missed** | 0.270 | 0.232 |
-| highest duty at G | at least 0.45 | 0.523 | 0.541 | 0.462 | 0.527 |
-| smallest duty step | at least 0 | 0 | **-0.106, missed** | 0 | 0.010 |
-| model against transistors (dB) | at most 0.5 | not built | not built | not built | not built |
-| output over total DC power (%), stretch | at least 30 at tt | 31.1 | | | |
-| second harmonic (dBc), stretch | at most -25 | -21.2 | -17.9 | -20.1 | -19.2 |
-| trimmed codes (duty, cap) | | 10, 4 | 11, 2 | 15, 2 | 8, 4 |
-| VDD and VDDPA power (mW) | | 67.4, 70.6 | 57.7, 46.4 | 58.8, 51.0 | 77.1, 65.5 |
+| VDDG 10 to 90 % rise (ns) | 22.1 | 21.3 | 28.0 | 16.6 | whole circuit, schematic switch, before the 72 pF VDDG decoupling |
+| duty at G, code 8 | 0.41 | 0.48 | 0.46 | 0.59 | whole circuit, schematic switch, last output stage |
+| output power at code 8 (dBm) | 15.4 | 13.8 | 12.4 | 17.3 | same runs as the duty |
+| G rise / fall, 20 to 80 % (ps) | | | 44.1 / 39.0 | | `final` bench, schematic |
+| switch C_ds (pF), extracted | 0.833 | 0.835 | 0.842 | 0.824 | `switch` bench, `signoff run signoff/pt_switch.toml` |
+| switch R_on (ohm) | 2.39 | 2.22 | 3.39 | 1.63 | same |
 
-The fixed-seed mismatch run of the duty bench (20 seeds at tt) gives a lowest duty of
-0.138 to 0.279, a highest duty of 0.504 to 0.531 and a smallest step of 0 on every
-seed. The rows that are missed, and every part not built yet, are listed with their
-reasons in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the review table
+The drawn blocks pass their own configurations: `signoff run signoff/pt_switch.toml`
+and `signoff run signoff/pt_capbank.toml` both end in SIGNOFF PASS (zero DRC errors,
+an LVS match, their rows met on the extracted netlists at every corner, and their
+planted faults caught). The last complete sign-off of the whole circuit, on the first
+cut, gave 16.33 dBm at tt. The datasheet is `doc/datasheet.rst`, the review table
 `doc/design_review.rst` and the record of design failures `doc/failures.rst`.
 
 ## Set-up
@@ -71,7 +72,10 @@ The project needs these tools on the machine:
   signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
   `signoff/pending`.
 - ngspice (45 was used), with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
-- Python 3.11 with NumPy and pytest (`requirements.txt`).
+- Magic, which builds the drawn blocks from their scripts in `layout/` (`make layout`
+  writes `build/layout/*.gds`), and netgen, which signoff calls for LVS.
+- Python 3.11 with NumPy and pytest (`requirements.txt`); `make layout-plots` also
+  needs KLayout's Python module (`$PYTHON_EXE`).
 
 Other targets: `make design` prints the closed-form design, `make switch`, `make final`,
 `make capbank`, `make dutygen` and `make duty` run one bench at `CORNER` (default tt),
@@ -96,8 +100,9 @@ the datasheet plots from the run folders of a sign-off run (it also needs matplo
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: the blocks, the coils and the two levels `pewtank_core` and `pewtank` |
-| `benches/` | ngspice decks of the block benches and the duty bench |
-| `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` trim bench and the duty sweep |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | unit tests of the synthesis, the measurements and the trim |
+| `layout/` | one Magic script a drawn block (`pt_switch`, `pt_capbank`) and the plot renderer |
+| `benches/` | ngspice decks of the block benches, the duty bench and the stopped-clock and enable benches |
+| `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` trim bench, the duty sweep and the transient figures |
+| `signoff/` | the sign-off configurations (`pewtank`, `pt_switch`, `pt_capbank`), the locked limits and the list of open items |
+| `tests/` | unit tests of the synthesis, the measurements, the trim and the bench scripts; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review table and the record of design failures |
