@@ -1,13 +1,15 @@
 pewtank datasheet
 =================
 
-pewtank is an inverse class-E power amplifier for 2.4 GHz. A 1.8 mm
+pewtank is an inverse class-E power amplifier for 2.4 GHz. A 1.62 mm
 nfet_g5v0d10v5 switch in series with a 0.347 nH coil is driven at a trimmed duty
 ratio, and a parallel L_P C_P tank behind a 29 pF C_DC sets the drain waveform. A
 4-bit duty code and a 3-bit capacitance code are trimmed per corner by the ``pa``
-bench. All figures below are from ngspice runs of the schematic with estimated wire
-loads and junction areas. No block is drawn yet, so no figure comes from an
-extracted layout, and no figure comes from a model.
+bench. The figures below the design point are from the last complete sign-off run,
+on the first cut (schematic, 1.8 mm switch, RC soft start). Since then the soft start
+has moved into a header that ramps the final stages' rail, and the switch and cap
+bank are drawn; the figures of the reworked circuit are in the README, and no figure
+comes from a model.
 
 Design point
 ------------

@@ -37,6 +37,18 @@ Driver and switch
   about a quarter, and the switch is 1.62 mm (2 rows of 36 fingers). C_ds is now
   0.824 to 0.842 pF extracted, and R_on rose to 2.39 ohm at tt and 3.39 ohm at
   ss_hot.
+- **R_on of 2.5 ohm at ss_hot is out of reach at the C_ds budget.** Three attempts,
+  each judged with the ``switch`` bench on the extracted netlist at ss_hot: the
+  generator's metal on every strip gave 1.004 pF and 3.04 ohm at 1.80 mm, 0.855 pF
+  and 3.59 ohm at 1.53 mm, and 0.806 pF and 3.82 ohm at 1.44 mm; the drain taken up
+  to metal 3 and a metal 4/5 strap gave 0.842 pF and 3.39 ohm at 1.62 mm (kept);
+  15 um fingers under the same strap gave 0.848 pF and 3.34 ohm, because the drain
+  wiring per um of width did not change. The device alone is 0.398 fF/um at ss_hot,
+  so 2.5 ohm needs 2.19 mm and 0.873 pF before any wiring.
+- **The extracted cap bank is too slow for the whole circuit.** Magic's extraction
+  gives every finger of the bank switches as a device of its own, 2,380 in all, and
+  one corner of the ``capbank`` bench then takes about 13 minutes. The bank is signed
+  off in its own configuration, and the whole circuit still simulates its schematic.
 
 Trim and tuning
 ---------------
