@@ -34,10 +34,12 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The extracted bank takes about 3.8 GB a bench run, so its configuration runs four at a time.
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		jobs=; case $$config in *pt_capbank.toml) jobs="-j 4";; esac; \
+		signoff run $$jobs $$config || status=1; \
 		$(PYTHON) -m pewtank.bench_times build/signoff/$$(basename $$config .toml)/report.json || status=1; \
 	done; exit $$status
 
