@@ -139,8 +139,22 @@ Duty generator and soft start
   a pulse runs through the slower devices of every stage. At ss_hot the top code
   reaches 0.446 at G, just under 0.45. Half a unit more on D3 lifted it to 0.454
   but moved the first code that reaches G at ss_hot to 0.315, above 0.30, so it
-  was not kept. The next step is the predriver's and final stages' P/N ratios,
-  to shorten the leading edge at the slow corners.
+  was not kept.
+- **The predriver could not both pass short pulses and keep the duty shift.** In
+  the ``final`` bench at ss_hot, a P duty of 0.30 gave no pulse at G with six stages.
+  Stages 7 and 8 alone widen a pulse by 0.03 to 0.06 at a duty of 0.40, while every
+  inverter chain tried (4 to 12 stages, ratios 2.6 to 5, skews, LVT devices,
+  coupling capacitors) narrowed short pulses faster than long ones, so a chain that
+  passed 0.25 at ss_hot gave 0.456 or more at 0.40. The predriver now has eight
+  stages at a taper of about 1.8, with a small second stage. The narrowest P duty
+  that reaches G at ss_hot moved from 0.33 to 0.30, the shift at 0.40 is +0.011 to
+  +0.024 over the corners, and the driver takes 59.3 mW at tt. In the ``duty`` bench
+  the first code that reaches G at ss_hot went from 0.327 to 0.286. At ss_cold it
+  stayed at 0.317, because the duty generator's own P is a runt at code 4 there.
+- **G's rise at ss_hot is set by stages 7 and 8.** With an ideal Q it is 44.0 ps
+  against 40 ps. One size step up on both stages gave 39.3 ps, but moved the duty
+  shift to -0.050 at 0.40, lost 0.30 pulses at ss_hot and raised the tt driver power
+  to 68.3 mW, so it was not taken.
 - **LOW had the wrong sense.** The first pt_final drove LOW from one inverter on its
   sense node, so LOW read VDDG as up when it was down and RUN never rose (tt run of
   the whole circuit with VDDG at 0 throughout). LOW now has a second inverter.
