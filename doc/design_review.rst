@@ -175,7 +175,7 @@ circuit. Nothing in either review was simulated by the reviewers.
      - With the clock stopped, VDDG stays up, so RUN returned at the first edge.
      - high
      - An active pull-down of VDDG while RUN is low, and RUN set again only once
-       LOW reports VDDG below about 0.5 V.
+       LOW reports VDDG below about 0.65 V (tt).
      - ``stopclk_high`` and ``stopclk_low`` benches.
    * - R19
      - A duty bench that steps codes while VDDG rises reads the ramp, not the code.

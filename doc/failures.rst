@@ -162,7 +162,8 @@ Duty generator and soft start
   before VDDG moves, and with the Miller capacitor and the header's C_gs that took
   16 ns at 330 uA at tt. While LOW is high, a current five times the ramp's now
   takes HG through the dead band, so VDDG starts within about 3 ns and steps to
-  about 0.5 V, below the switch's threshold, before the slow ramp takes over.
+  about 0.8 V at tt (LOW falls near 0.65 V), close to the switch's threshold, before
+  the slow ramp takes over.
 - **The ramp's tail moved the duty and output for 20 ns.** In deep triode the
   header needs a large gate swing for the last tens of mV, so VDDG crept up until
   45 ns at tt and the duty at G drifted with it. HG is now pulled to ground once it

@@ -30,7 +30,7 @@ XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * FAST START
 * While VDDG is still below LOW's threshold, a current five times the ramp's takes HG
 * through the header's dead band, so the ramp starts within about 3 ns of RUN. VDDG
-* steps to about 0.5 V, below the switch's threshold, before the slow ramp takes over.
+* steps to about 0.8 V at tt, near the switch's threshold, before the slow ramp takes over.
 XFAST_SRC FAST_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=10.44 pd=58.6 ps=78.1
 XFAST_SW1 HG RUN FAST_MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFAST_SW2 FAST_MID LOW FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,7 +76,7 @@ XSNAP_SW2 SNAP_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 XRUNB_P RUN_B RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRUNB_N RUN_B RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPULL VDDG RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.4  ; about 10 mA at full VDDG
-XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; low threshold, so LOW falls near 0.4 V, below the switch's threshold
+XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; low threshold, so LOW falls near 0.65 V at tt
 XSENSE_P SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSENSEB_P SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSENSEB_N SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -46,12 +46,14 @@ code 4 rather than the trimmed codes:
 | VDDG 10 to 90 % rise (ns) | 22.1* | 19.5 | 27.2 | 16.3 | whole circuit, schematic switch |
 | duty at G, code 8 | 0.41* | 0.48 | 0.46 | 0.59 | same runs |
 | output power at code 8 (dBm) | 15.4* | 13.8 | 12.4 | 17.3 | same runs |
-| G rise / fall, 20 to 80 % (ps) | | | 44.1 / 39.0 | | `final` bench, schematic |
+| G rise / fall, 20 to 80 % (ps) | | | 44.9 / 39.0 | | `final` bench, schematic, eight-stage predriver |
 | switch C_ds (pF), extracted | 0.833 | 0.835 | 0.842 | 0.824 | `switch` bench, `signoff run signoff/pt_switch.toml` |
 | switch R_on (ohm) | 2.39 | 2.22 | 3.39 | 1.63 | same |
 
 The tt figures marked * come from the run before the duty generator's output stage
 was strengthened and 72 pF were put on VDDG; the other corners were run after it.
+The whole-circuit rows above were run with the six-stage predriver, before the
+eight-stage one now in `spice/pt_predrv.spice`.
 
 The drawn blocks pass their own configurations: `signoff run signoff/pt_switch.toml`
 and `signoff run signoff/pt_capbank.toml` both end in SIGNOFF PASS (zero DRC errors,
