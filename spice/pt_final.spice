@@ -3,12 +3,7 @@
 * HEADER
 * 1.5 mm drops about 40 mV at the stages' 30 mA. Instances stay below 255 um so
 * ngspice bins them like the final stages.
-XHEAD_1 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
-XHEAD_2 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
-XHEAD_3 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
-XHEAD_4 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
-XHEAD_5 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
-XHEAD_6 VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6
+XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6 m=6 mult=6
 
 * RAMP
 * HG is pulled down by a constant current through the Miller capacitor from VDDG, so
@@ -19,12 +14,7 @@ XRAMP_C2 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
 XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XDN_SRC0 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; six units, about 330 uA
-XDN_SRC1 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN_SRC2 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN_SRC3 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN_SRC4 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN_SRC5 DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN_SRC DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6  ; six units, about 330 uA
 XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FAST START
@@ -36,30 +26,7 @@ XFAST_SW1 HG RUN FAST_MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 XFAST_SW2 FAST_MID LOW FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB_N PBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB_P PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC0 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 24 units, about 1.3 mA
-XUP_SRC1 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC2 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC3 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC4 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC5 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC6 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC7 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC8 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC9 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC10 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC11 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC12 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC13 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC14 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC15 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC16 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC17 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC18 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC19 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC20 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC21 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC22 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC23 UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUP_SRC UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24  ; 24 units, about 1.3 mA
 XUP_SW HG RUN UP_TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RAMP END
@@ -110,91 +77,13 @@ XP8_4 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15
 * VDDG DECOUPLING
 * 40 units, 72 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
 * in some 50 ps, which the header cannot supply, so this sets the dip on VDDG.
-XCG1 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG2 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG3 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG4 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG5 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG6 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG7 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG8 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG9 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG10 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG11 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG12 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG13 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG14 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG15 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG16 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG17 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG18 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG19 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG20 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG21 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG22 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG23 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG24 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG25 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG26 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG27 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG28 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG29 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG30 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG31 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG32 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG33 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG34 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG35 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG36 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG37 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG38 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG39 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG40 VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40
 
 * VDD DAMPING
 * The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
 * resonance's impedance keeps its Q near 2, and is too slow to help a G edge.
 XDAMP_R VDD DAMP sky130_fd_pr__res_generic_po w=20 l=1.25  ; 3.0 ohm
-XCD1 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 40 units, 72 pF
-XCD2 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD3 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD4 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD5 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD6 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD7 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD8 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD9 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD10 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD11 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD12 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD13 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD14 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD15 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD16 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD17 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD18 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD19 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD20 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD21 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD22 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD23 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD24 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD25 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD26 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD27 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD28 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD29 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD30 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD31 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD32 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD33 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD34 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD35 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD36 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD37 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD38 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD39 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD40 DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40  ; 40 units, 72 pF
 
 * WIRE ESTIMATES
 CWIRE_B B VSS 50f
