@@ -6,7 +6,7 @@ BENCHES = switch final capbank dutygen duty
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 
-.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners plots clean
+.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots clean
 
 # MAIN JOB
 pa:
@@ -51,6 +51,10 @@ $(BENCHES):
 corners:
 	mkdir -p build
 	for corner in tt ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) pa --corner $$corner; done | tee build/corners.log
+
+# each block bench at the corners outside the locked set, into doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m pewtank.crossings --jobs 4
 
 plots:
 	$(PYTHON) -m pewtank.plots

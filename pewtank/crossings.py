@@ -1,0 +1,139 @@
+"""Run each block's shortest bench at the crossing corners and write doc/crossings.rst."""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+
+CORNERS = {
+    "ss_cold_low": "ss, -40 C, 1.71 V, high R and C (the locked ss_cold)",
+    "ss_cold_high": "ss, -40 C, 1.89 V, high R and C",
+    "ss_hot_low": "ss, 85 C, 1.71 V, high R and C (the locked ss_hot)",
+    "ss_hot_high": "ss, 85 C, 1.89 V, high R and C",
+    "ff_hot_low": "ff, 85 C, 1.71 V, low R and C",
+    "ss_cap_low": "ss devices, 25 C, 1.8 V, high R, low MIM",
+    "ff_cap_high": "ff devices, 25 C, 1.8 V, low R, high MIM",
+}
+
+# figures shown for each bench, with their unit
+BENCHES = {
+    "switch": [("switch_ron_ohm", "ohm"), ("switch_cds_pf", "pF")],
+    "final": [("g_rise_ps", "ps"), ("g_fall_ps", "ps")],
+    "capbank": [("c_span_pf", "pF"), ("c_step_min_pf", "pF"), ("q_min", ""), ("float_min_v", "V")],
+    "dutygen": [("duty_p_min", ""), ("duty_p_max", ""), ("duty_p_step_max_in_range", ""),
+                ("limiter_ontime_ns", "ns")],
+}
+
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (.*) at (\w+)$")
+NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ")
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def simulate(bench, corner, folder):
+    out = folder / f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    return parse(bench, corner, result.stdout)
+
+
+def parse(bench, corner, text):
+    figures = None
+    netlists = None
+    rows = []
+    for line in text.splitlines():
+        match = NETLISTS.match(line)
+        if match:
+            netlists = match.group(1)
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures = dict(item.split("=", 1) for item in match.group(3).split(", "))
+        match = ROW.match(line)
+        if match:
+            rows.append((match.group(1), match.group(2), match.group(3)))
+    if figures is None:
+        raise CrossingError(f"{bench} at {corner} printed no figures")
+    if netlists is None:
+        raise CrossingError(f"{bench} at {corner} did not say which netlists it simulated")
+    return {"figures": figures, "rows": rows, "netlists": netlists}
+
+
+def table(results):
+    lines = []
+    for bench, shown in BENCHES.items():
+        header = ["corner"] + [f"{name} ({unit})" if unit else name for name, unit in shown] + ["rows missed"]
+        body = []
+        for corner in CORNERS:
+            result = results[bench, corner]
+            cells = [corner]
+            for name, _ in shown:
+                value = result["figures"].get(name)
+                cells.append("none" if value is None else f"{float(value):.4g}")
+            missed = [f"{row} ({detail})" for row, verdict, detail in result["rows"] if verdict == "missed"]
+            cells.append("; ".join(missed) if missed else "none")
+            body.append(cells)
+        netlists = sorted({results[bench, corner]["netlists"] for corner in CORNERS})
+        lines += [bench, "~" * len(bench), "", f"Simulated: {'; '.join(netlists)}.", "", *grid(header, body), ""]
+    return lines
+
+
+def grid(header, body):
+    widths = [max(len(row[k]) for row in [header, *body]) for k in range(len(header))]
+    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
+    def line(cells):
+        return "| " + " | ".join(cell.ljust(w) for cell, w in zip(cells, widths)) + " |"
+    return [rule, line(header), rule.replace("-", "="), *[x for row in body for x in (line(row), rule)]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings", help="run folders")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    folder = ROOT / args.out
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        futures = {job: pool.submit(simulate, *job, folder) for job in jobs}
+    results = {}
+    failed = []
+    for job, future in futures.items():
+        try:
+            results[job] = future.result()
+        except CrossingError as error:
+            failed.append(str(error))
+    if failed:
+        for message in failed:
+            print(f"crossings: {message}", file=sys.stderr)
+        return 1
+
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        "Generated by ``make crossings`` (pewtank/crossings.py) from the block benches of the",
+        "whole configuration, with the blocks as that configuration simulates them, at these corners.",
+        "It is run outside CI.",
+        "",
+        *[f"- ``{name}``: {about}" for name, about in CORNERS.items()],
+        "",
+        *table(results),
+    ]
+    (ROOT / args.doc).write_text("\n".join(text))
+    print(f"crossings: {len(jobs)} runs written to {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
