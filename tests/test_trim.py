@@ -12,11 +12,13 @@ def linear(at_8, per_code):
     return [at_8 + per_code * (code - 8) for code in pa.DUTY_CODES]
 
 
-def amplifier(peaks, best_cap=4, efficient_cap=None, dead_below=0, dead_peak=2.0, dead_efficiency=0.0):
-    """A fake amplifier whose peak V_ds at 1.89 V follows peaks[duty code].
+def amplifier(peaks, best_cap=4, efficient_cap=None, dead_below=0, dead_peak=2.0, dead_efficiency=0.0,
+              peak_per_cap=0.0):
+    """A fake amplifier whose peak V_ds at 1.89 V follows peaks[duty code] at cap code 4.
 
     Codes below dead_below have lost their pulses: no power, the given efficiency and
     peak. Output power rises with duty and peaks at best_cap, efficiency at efficient_cap.
+    Each cap code above 4 lowers the peak by peak_per_cap.
     """
     efficient_cap = best_cap if efficient_cap is None else efficient_cap
     calls = []
@@ -32,7 +34,8 @@ def amplifier(peaks, best_cap=4, efficient_cap=None, dead_below=0, dead_peak=2.0
         return pa.Result(duty_code=duty, cap_code=cap, vdd=supply.vdd, vddpa=supply.vddpa,
                          pout_dbm=15 + 0.15 * duty - 0.1 * (cap - best_cap) ** 2,
                          drain_efficiency_pct=60 - 2.0 * (cap - efficient_cap) ** 2 - 0.1 * duty,
-                         vds_peak_v=peaks[duty] * scale, pdc_vdd_mw=50, pdc_vddpa_mw=80,
+                         vds_peak_v=(peaks[duty] - peak_per_cap * (cap - 4)) * scale,
+                         pdc_vdd_mw=50, pdc_vddpa_mw=80,
                          h2_rejection_db=30, duty_g=0.19 + 0.019 * duty)
     return run, calls
 
@@ -58,6 +61,26 @@ def test_known_optimum(best_cap):
     assert chosen.duty_code == highest_passing(peaks) == 11
     assert chosen.supply == TT
     assert len(calls) == len(set(calls)) <= pa.TRIM_RUNS
+
+
+def test_cap_code_is_chosen_at_the_peak_limit():
+    # cap code 2 gives the most power at any one duty code but the highest peak, so the
+    # old order (cap code first, at duty code 8) ended at duty code 6 and 15.9 dBm
+    peaks = linear(4.7, 0.06)
+    run, calls = amplifier(peaks, best_cap=2, peak_per_cap=0.15)
+    trim, chosen = search(run)
+    assert (chosen.duty_code, chosen.cap_code) == (11, 4)
+    assert chosen.pout_dbm == pytest.approx(16.25)
+    assert len(calls) <= pa.TRIM_RUNS
+
+
+def test_lower_peak_cap_code_takes_the_next_duty_code():
+    peaks = linear(4.7, 0.06)
+    run, _ = amplifier(peaks, best_cap=6, peak_per_cap=0.03)
+    _, chosen = search(run)
+    assert chosen.cap_code == 6
+    assert chosen.duty_code == 12
+    assert chosen.vds_peak_v <= pa.PEAK_LIMIT
 
 
 def test_power_is_preferred_to_efficiency():
@@ -88,7 +111,7 @@ def test_duty_is_bracketed_at_the_peak_supply():
     trim, chosen = search(run, own=SS)
     assert {supply for _, _, supply in calls} == {SS, PEAK_SUPPLY}
     bracket = [duty for duty, _, supply in calls if supply == PEAK_SUPPLY]
-    assert bracket[0] == pa.CAP_DUTY
+    assert bracket[0] == pa.FIRST_DUTY
     assert chosen.supply == SS
     assert chosen.duty_code == 11
 
@@ -97,7 +120,7 @@ def test_first_guess_above_the_limit():
     peaks = linear(5.3, 0.1)
     run, calls = amplifier(peaks)
     _, chosen = search(run)
-    assert peaks[pa.CAP_DUTY] > pa.PEAK_LIMIT
+    assert peaks[pa.FIRST_DUTY] > pa.PEAK_LIMIT
     assert chosen.duty_code == highest_passing(peaks) == 4
     assert len(calls) <= pa.TRIM_RUNS
 
@@ -186,10 +209,10 @@ def test_peak_row_reuses_the_bracket_run():
     assert (high.duty_code, high.cap_code) == (chosen.duty_code, chosen.cap_code)
 
 
-def test_corner_at_the_peak_supply_reuses_its_cap_run():
+def test_corner_at_the_peak_supply_reuses_its_bracket_run():
     run, calls = amplifier(linear(4.7, 0.06))
     _, chosen = search(run, own=FF)
-    assert calls.count((pa.CAP_DUTY, 4, FF)) == 1
+    assert calls.count((pa.FIRST_DUTY, 4, FF)) == 1
     assert (chosen.duty_code, chosen.cap_code, FF) in calls
     assert len(calls) <= 3 + 4
 
