@@ -89,6 +89,23 @@ Whole circuit
   and at ss_cold with duty code 8 every third pulse is lost once the VDD bond wire
   (0.5 nH against the driver's 43 pF) is in the bench. With an ideal VDD the same
   ss_cold code gives a steady 0.35. Not fixed yet, listed with the soft start.
+- **The trim chose the cap code before the duty code.** The cap code was taken at
+  duty code 8, where the peak row does not bind, and the duty bracket then had to
+  drop to code 3 with it. In the ``pa`` bench at tt (schematic with the extracted
+  switch) the trim chose cap code 2 and gave 15.02 dBm. Whole-circuit runs of the
+  same deck at duty code 3 gave 14.71, 15.02, 15.26 and 15.28 dBm at cap codes 1 to
+  4, with the peak at 1.80 V falling from 4.31 to 3.84 V, so the bank moves the peak
+  as much as the power. The trim now brackets the duty code with the bank at its
+  midpoint and chooses the cap code at that duty among codes that keep the peak.
+- **The duty at G follows the supply.** In the ``pa`` bench at tt the trimmed duty
+  code 3 gave 0.396 at G at 1.80 V and 0.458 at 1.89 V, so the peak row at 1.89 V
+  forces a low code and costs output power at the corner's own supply. The
+  ``dutygen`` bench at tt puts 0.034 of this in the duty generator (code 3 gives 0.387
+  at P at 1.80 V and 0.421 at 1.89 V, code 0 gives 0.181 and 0.291) and the rest in
+  the driver chain. Probed at code 0, the starved path's delay over the fixed path's
+  fell from 91.6 to 77.9 ps, because the legs' current grows faster than the swing
+  they discharge, and the output stage's falling delay grew by 16 ps, because a
+  wider pulse at B takes the NAND's output further down. Not fixed yet.
 - **A trim run without pulses stopped the bench.** A code that swallowed every pulse
   left VDDPA idle, and the bench exited on the zero supply power. Such a run now
   reads as zero drain efficiency, so the trim never chooses it and steps the duty
@@ -96,6 +113,15 @@ Whole circuit
 - **1 ps time steps doubled the run time.** ngspice takes the transient's print step
   as its largest step, so ``.tran 1p`` forced 36,000 points in a 35 ns run (94 s
   at tt). At 2 ps every figure moved by less than 0.3 % and the run took 44 s.
+- **Unit legs as separate instances halved the simulation speed.** pt_duty held its
+  58 stretch legs, 33 fixed legs and 23 starved legs, and pt_final its header,
+  current sources and MIM units, as one instance each, 430 instances in the two
+  blocks. Each leg now is one instance with ``m`` and ``mult``, which the kit's
+  mismatch scales by, so the draw is that of the whole leg group. A 10 ns whole-circuit
+  run at tt fell from 19.8 to 9.3 s with waveforms equal within 0.2 nV. A larger
+  time step was tried too: at a 6 and a 10 ps largest step a 50 ns run at tt moved
+  the duty at G by 0.005 and 0.009 and read the peak 2.5 and 3.5 % low, so the
+  3 ps step stays.
 - **The soft-start ramp moved the duty in both directions.** In the first-cut duty
   generator the ramp drives the cascode between the starved node and its current
   legs. As the ramp rises, the node under the cascode charges higher and must be
