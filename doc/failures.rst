@@ -113,11 +113,12 @@ Whole circuit
 - **1 ps time steps doubled the run time.** ngspice takes the transient's print step
   as its largest step, so ``.tran 1p`` forced 36,000 points in a 35 ns run (94 s
   at tt). At 2 ps every figure moved by less than 0.3 % and the run took 44 s.
-- **Unit legs as separate instances halved the simulation speed.** pt_duty held its
-  58 stretch legs, 33 fixed legs and 23 starved legs, and pt_final its header,
-  current sources and MIM units, as one instance each, 430 instances in the two
-  blocks. Each leg now is one instance with ``m`` and ``mult``, which the kit's
-  mismatch scales by, so the draw is that of the whole leg group. A 10 ns whole-circuit
+- **Unit legs as separate instances halved the simulation speed.** pt_duty gave each
+  of its 58 stretch legs, 33 fixed legs and 23 starved legs, and pt_final each header
+  instance, current source unit and MIM unit, an instance of its own, 532 instances
+  in the two blocks. Every group of equal units in parallel is now one instance with
+  ``m`` and ``mult`` (160 instances), and the kit scales its mismatch by ``mult``, so
+  the group's draw keeps the spread of the sum of its units. A 10 ns whole-circuit
   run at tt fell from 19.8 to 9.3 s with waveforms equal within 0.2 nV. A larger
   time step was tried too: at a 6 and a 10 ps largest step a 50 ns run at tt moved
   the duty at G by 0.005 and 0.009 and read the peak 2.5 and 3.5 % low, so the
