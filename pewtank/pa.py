@@ -24,8 +24,7 @@ TRIM_RUNS = 10
 DUTY_CODES = range(16)
 CAP_CODES = range(8)
 CAP_TRIO = (2, 4, 6)
-CAP_START = 4            # the bank's midpoint, which tunes tt
-FIRST_DUTY = 8           # first duty code bracketed
+FIRST_DUTY = 8           # duty code of the cap-code runs, also the first duty code bracketed
 
 DECK = """\
 pewtank whole circuit, duty code {duty}, cap code {cap}
@@ -251,18 +250,15 @@ def figures(data, duty, cap, supply):
 class Trim:
     """Direct search of both codes on whole-circuit runs, at most TRIM_RUNS of them.
 
-    The duty code is bracketed at PEAK_SUPPLY with the bank at its midpoint, between a
-    code known to pass and one known to break PEAK_LIMIT, and the bracket is halved
-    until the two are adjacent. A run below the efficiency floor has lost its pulses,
-    and its peak is only a start-up peak, so it counts as below the bracket and is
-    never chosen. At that duty code the cap code is the vertex of a parabola through
-    the output power at three cap codes, among codes that keep the peak and the
-    efficiency floor. A cap code other than the midpoint may lower the peak, so the
-    next duty code is tried with it while runs are left. The chosen codes are then run
-    at the corner's own supply.
-
-    Choosing the cap code at the bracketed duty rather than before it matters because
-    the bank moves the peak as much as the power.
+    All search runs are at PEAK_SUPPLY. The cap code is first the vertex of a parabola
+    through the merit of three cap codes at FIRST_DUTY, among codes whose drain
+    efficiency clears EFFICIENCY_FLOOR. The duty code is then bracketed between a code
+    known to pass and one known to break PEAK_LIMIT, and the bracket is halved until the
+    two are adjacent. A run below the efficiency floor has lost its pulses, and its peak
+    is only a start-up peak, so it counts as below the bracket and is never chosen.
+    While runs are left, the cap codes next to the chosen one are tried at the
+    bracketed duty, and a cap code that takes more power there is kept and tried one
+    duty code higher. The chosen codes are then run at the corner's own supply.
     """
 
     def __init__(self, run, own, budget=TRIM_RUNS):
@@ -284,10 +280,9 @@ class Trim:
         return len(self.results)
 
     def search(self):
-        duty = self.duty_code(CAP_START)
-        cap = self.cap_code(duty)
-        if cap != CAP_START:
-            duty = self.raised(duty, cap)
+        cap = self.cap_code()
+        duty = self.duty_code(cap)
+        cap, duty = self.neighbours(cap, duty)
         return self.at(duty, cap, self.own)
 
     def over(self, result):
@@ -295,6 +290,19 @@ class Trim:
 
     def passes(self, result):
         return result.alive and result.vds_peak_v <= PEAK_LIMIT
+
+    def spare(self):
+        """Runs left once the chosen codes are run at the corner's own supply and at one other."""
+        return self.budget - self.runs - 2
+
+    def cap_code(self):
+        trio = [self.at(FIRST_DUTY, cap, PEAK_SUPPLY) for cap in CAP_TRIO]
+        usable = [r for r in trio if r.alive]
+        if len(usable) == len(trio):
+            return clamp(round(vertex([(r.cap_code, merit(r)) for r in trio])), CAP_CODES)
+        if usable:
+            return max(usable, key=merit).cap_code
+        return max(trio, key=lambda r: r.drain_efficiency_pct).cap_code
 
     def bracketed(self, cap):
         return [r for (_, each, supply), r in self.results.items() if each == cap and supply == PEAK_SUPPLY]
@@ -307,7 +315,7 @@ class Trim:
             else:
                 below = max(below, result.duty_code)
 
-        # the first guess is the middle of the law
+        # the first guess is the duty code of the cap runs
         while above - below > 1:
             code = (below + above) // 2 if self.bracketed(cap) else FIRST_DUTY
             if self.over(self.at(code, cap, PEAK_SUPPLY)):
@@ -326,31 +334,26 @@ class Trim:
             return min(alive, key=lambda r: (r.vds_peak_v, r.duty_code)).duty_code
         return max(runs, key=lambda r: r.drain_efficiency_pct).duty_code
 
-    def cap_code(self, duty):
-        if not self.passes(self.at(duty, CAP_START, PEAK_SUPPLY)):
-            return CAP_START
-        trio = [self.at(duty, cap, PEAK_SUPPLY) for cap in CAP_TRIO]
-        usable = [r for r in trio if self.passes(r)]
-        best = max(usable, key=lambda r: r.pout_dbm).cap_code
-        if len(usable) < len(trio):
-            return best
-        cap = clamp(round(vertex([(r.cap_code, r.pout_dbm) for r in trio])), CAP_CODES)
-        if cap in CAP_TRIO or self.spare() < 1:
-            return best
-        return cap if self.passes(self.at(duty, cap, PEAK_SUPPLY)) else best
+    def neighbours(self, cap, duty):
+        best = self.at(duty, cap, PEAK_SUPPLY)
+        if not self.passes(best):
+            return cap, duty
+        for other in (cap + 1, cap - 1):
+            if other not in CAP_CODES or self.spare() < 1:
+                continue
+            result = self.at(duty, other, PEAK_SUPPLY)
+            if self.passes(result) and result.pout_dbm > best.pout_dbm:
+                best = result
+        if best.cap_code != cap and best.duty_code + 1 in DUTY_CODES and self.spare() >= 1:
+            higher = self.at(best.duty_code + 1, best.cap_code, PEAK_SUPPLY)
+            if self.passes(higher) and higher.pout_dbm > best.pout_dbm:
+                best = higher
+        return best.cap_code, best.duty_code
 
-    def raised(self, duty, cap):
-        higher = duty + 1
-        if higher not in DUTY_CODES or self.spare() < 1:
-            return duty
-        result = self.at(higher, cap, PEAK_SUPPLY)
-        if self.passes(result) and result.pout_dbm > self.at(duty, cap, PEAK_SUPPLY).pout_dbm:
-            return higher
-        return duty
 
-    def spare(self):
-        """Runs left once the chosen codes are run at the corner's own supply and at one other."""
-        return self.budget - self.runs - 2
+def merit(result):
+    """Output power scaled to a peak at PEAK_LIMIT, as if the waveform were scaled to it."""
+    return result.pout_dbm - 20 * math.log10(result.vds_peak_v / PEAK_LIMIT)
 
 
 def clamp(code, codes):

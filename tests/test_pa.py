@@ -163,5 +163,5 @@ def test_bench_judges_the_own_codes_at_its_supply(monkeypatch, capsys, tmp_path,
     assert out["cap_code"] == "4"
     assert out["vds_peak_v"] == f"{(4.3 + 0.6) * float(vddpa) / 1.89:.4f}"
     assert out["trim_runs"] == str(len(calls))
-    assert len(calls) == 5 + 2 + 1 + extra <= pa.TRIM_RUNS
+    assert len(calls) == 3 + 4 + 1 + 1 + extra <= pa.TRIM_RUNS
     assert (6, 4, Supply(vdd, vddpa)) in calls

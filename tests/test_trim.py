@@ -74,6 +74,23 @@ def test_cap_code_is_chosen_at_the_peak_limit():
     assert len(calls) <= pa.TRIM_RUNS
 
 
+def best_pair(run):
+    """The most output power over all code pairs that keep the peak and the efficiency floor."""
+    results = [run(duty, cap, PEAK_SUPPLY) for duty in pa.DUTY_CODES for cap in pa.CAP_CODES]
+    return max((r for r in results if r.alive and r.vds_peak_v <= pa.PEAK_LIMIT), key=lambda r: r.pout_dbm)
+
+
+@pytest.mark.parametrize("best_cap, peak_per_cap", [(2, 0.15), (3, 0.1), (4, 0.05), (5, 0.0), (6, 0.03)])
+def test_trim_comes_near_the_best_pair(best_cap, peak_per_cap):
+    run, calls = amplifier(linear(4.7, 0.06), best_cap=best_cap, peak_per_cap=peak_per_cap)
+    _, chosen = search(run)
+    searched = len(calls)
+    best = best_pair(run)
+    assert chosen.vds_peak_v * PEAK_SUPPLY.vddpa / TT.vddpa <= pa.PEAK_LIMIT + 1e-9
+    assert chosen.pout_dbm >= best.pout_dbm - 0.2
+    assert searched <= pa.TRIM_RUNS
+
+
 def test_lower_peak_cap_code_takes_the_next_duty_code():
     peaks = linear(4.7, 0.06)
     run, _ = amplifier(peaks, best_cap=6, peak_per_cap=0.03)
@@ -166,7 +183,7 @@ def test_infeasible_corner_keeps_the_lowest_alive_peak():
     peaks = [5.1 + 0.05 * (code - 5) for code in pa.DUTY_CODES]
     run, calls = amplifier(peaks, dead_below=5)
     _, chosen = search(run)
-    assert [duty for duty, _, supply in calls if supply == PEAK_SUPPLY] == [8, 3, 5, 4]
+    assert [duty for duty, cap, supply in calls if supply == PEAK_SUPPLY and cap == 4] == [8, 3, 5, 4]
     assert chosen.duty_code == 5
     assert chosen.alive
     assert chosen.vds_peak_v * PEAK_SUPPLY.vddpa / TT.vddpa == pytest.approx(5.1)
@@ -209,12 +226,12 @@ def test_peak_row_reuses_the_bracket_run():
     assert (high.duty_code, high.cap_code) == (chosen.duty_code, chosen.cap_code)
 
 
-def test_corner_at_the_peak_supply_reuses_its_bracket_run():
+def test_corner_at_the_peak_supply_reuses_its_cap_run():
     run, calls = amplifier(linear(4.7, 0.06))
     _, chosen = search(run, own=FF)
     assert calls.count((pa.FIRST_DUTY, 4, FF)) == 1
     assert (chosen.duty_code, chosen.cap_code, FF) in calls
-    assert len(calls) <= 3 + 4
+    assert len(calls) <= 3 + 4 + 2
 
 
 def test_spent_budget_fails():
