@@ -254,8 +254,9 @@ class Trim:
     through the merit of three cap codes at FIRST_DUTY, among codes whose drain
     efficiency clears EFFICIENCY_FLOOR. The duty code is then bracketed between a code
     known to pass and one known to break PEAK_LIMIT, and the bracket is halved until the
-    two are adjacent. A run below the efficiency floor has lost its pulses, and its peak
-    is only a start-up peak, so it counts as below the bracket and is never chosen.
+    two are adjacent, and the passing run of the most power is kept. A run below the
+    efficiency floor has lost its pulses, and its peak is only a start-up peak, so it
+    counts as below the bracket and is never chosen.
     While runs are left, the cap codes next to the chosen one are tried at the
     bracketed duty, and a cap code that takes more power there is kept and tried one
     duty code higher. The chosen codes are then run at the corner's own supply.
@@ -323,10 +324,11 @@ class Trim:
             else:
                 below = code
 
+        # past the efficiency's knee a higher duty code can give less power
         runs = self.bracketed(cap)
         passing = [r for r in runs if self.passes(r)]
         if passing:
-            return max(passing, key=lambda r: r.duty_code).duty_code
+            return max(passing, key=lambda r: (r.pout_dbm, r.duty_code)).duty_code
 
         # no code passes, so the peak row will fail; keep the lowest peak that still pulses
         alive = [r for r in runs if r.alive]

@@ -91,6 +91,18 @@ def test_trim_comes_near_the_best_pair(best_cap, peak_per_cap):
     assert searched <= pa.TRIM_RUNS
 
 
+def test_power_that_falls_past_a_duty_code_keeps_the_best_passing_run():
+    # at ss_hot the output power fell from duty code 8 to 12 while the peak still passed
+    peaks = linear(4.3, 0.03)
+    def falling(duty, cap, supply):
+        result = run(duty, cap, supply)
+        result.pout_dbm -= 0.3 * max(0, duty - 8)
+        return result
+    run, _ = amplifier(peaks)
+    _, chosen = search(falling)
+    assert chosen.duty_code == 8
+
+
 def test_lower_peak_cap_code_takes_the_next_duty_code():
     peaks = linear(4.7, 0.06)
     run, _ = amplifier(peaks, best_cap=6, peak_per_cap=0.03)
