@@ -39,8 +39,9 @@ circuit. Nothing in either review was simulated by the reviewers.
      - Codes trimmed at 1.71 V give about 5.4 V at 1.89 V, and the 1.89 V row
        re-trimmed, so it never judged the corner's own codes.
      - high
-     - The trim runs at the corner's own supply with the peak scaled to 1.89 V. At
-       another supply the bench simulates the codes trimmed at the corner's supply.
+     - The trim searches both codes with whole-circuit runs at 1.89 V and runs the
+       chosen codes at the corner's own supply. At another supply the bench
+       simulates the codes trimmed for the corner.
      - ``pa`` bench (row ``vds_peak``). Its log prints the trim runs and the codes,
        which equal those of the same corner's nominal run. Trim logic has unit tests.
    * - R4
