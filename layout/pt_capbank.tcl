@@ -27,56 +27,79 @@ proc place {device x y args} {
 }
 
 # UNIT CELL
-# One MIM from X to the floating node F, switched to VSS by ten devices of 34 fingers.
-# The stack is centred on x = 0 with its lowest guard ring at y = 0. Both cells are created
-# empty before loading, so that a .mag left in the build folder is never read back.
+# One MIM from X to the floating node F, switched to VSS by two devices of 34 fingers of
+# 25 um. The stack is centred on x = 0 with its lowest guard ring at y = 0. Both cells are
+# created empty before loading, so that a .mag left in the build folder is never read back.
 cellname create pt_capbank_unit
 load pt_capbank_unit -silent
 
-# The generator calls the odd stripes sources. Their metal 1 covers only the top 40 % and
-# that of the even stripes the bottom 40 %, which takes about 15 fF a device off F to VSS.
 set pitch 0.79
-for {set j 0} {$j < 10} {incr j} {
-    set y [expr {3.465 + 6.93 * $j}]
-    place sky130_fd_pr__nfet_g5v0d10v5 0 $y w 5 l 0.5 nf 34 viasrc -40 viadrn +40 viagl 100
+set finger 25
+set devices 2
+set device_pitch [expr {$finger + 1.93}]
+set stack_top [expr {$devices * $device_pitch}]
+set cap_y [expr {$stack_top + 13.05}]
+
+# Every source and drain stripe is taken up to metal 2 in bands of 2.5 um that alternate
+# between F and VSS. A stripe has metal 1 only in the bands of its own net, so F and VSS
+# metal 1 never run side by side, and the local interconnect carries current at most
+# 2.5 um.
+set band 2.5
+set bands [expr {int($finger / $band)}]
+for {set j 0} {$j < $devices} {incr j} {
+    set y [expr {$device_pitch / 2 + $device_pitch * $j}]
+    place sky130_fd_pr__nfet_g5v0d10v5 0 $y w $finger l 0.5 nf 34 viasrc 0 viadrn 0 viagl 100
 
     # gate bars to the gate spine
     foreach side {1 -1} {
-        set bar [expr {$y + $side * 2.775}]
+        set bar [expr {$y + $side * ($finger / 2.0 + 0.275)}]
         rect metal1 -13.265 [expr {$bar - 0.115}] 15.35 [expr {$bar + 0.115}]
         rect metal1 14.55 [expr {$bar - 0.16}] 15.35 [expr {$bar + 0.16}]
         rect via1 14.82 [expr {$bar - 0.13}] 15.08 [expr {$bar + 0.13}]
     }
 
-    # odd stripes are F, even stripes VSS
-    for {set k 0} {$k <= 34} {incr k} {
-        set x [expr {($k - 17) * $pitch}]
-        if {$k % 2} {set low [expr {$y + 0.3}]} else {set low [expr {$y - 2.3}]}
-        rect metal1 [expr {$x - 0.145}] $low [expr {$x + 0.145}] [expr {$low + 2.0}]
-        rect via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$low + 1.95}]
-    }
-    rect metal2 -12.8 [expr {$y + 0.3}] 12.8 [expr {$y + 2.3}]
-    rect via2 -5.8 [expr {$y + 0.45}] 5.8 [expr {$y + 2.15}]
-    rect metal2 -19 [expr {$y - 2.3}] 13.6 [expr {$y - 0.3}]
-    rect via2 -18.8 [expr {$y - 2.15}] -6.8 [expr {$y - 0.45}]
+    # bands from the bottom, VSS first, odd stripes F
+    for {set b 0} {$b < $bands} {incr b} {
+        set low [expr {$y - $finger / 2.0 + $band * $b + 0.1}]
+        set high [expr {$low + $band - 0.2}]
+        set net [expr {$b % 2}]
+        for {set k $net} {$k <= 34} {incr k 2} {
+            set x [expr {($k - 17) * $pitch}]
+            rect metal1 [expr {$x - 0.145}] $low [expr {$x + 0.145}] $high
+            rect mcon [expr {$x - 0.085}] [expr {$low + 0.06}] [expr {$x + 0.085}] [expr {$high - 0.06}]
+            rect via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$high - 0.05}]
+        }
+        if {$net} {
+            rect metal2 -12.8 $low 12.8 $high
+            rect via2 -5.8 [expr {$low + 0.15}] 5.8 [expr {$high - 0.15}]
+        } else {
+            rect metal2 -19 $low 13.6 $high
+            rect via2 -18.8 [expr {$low + 0.15}] -6.8 [expr {$high - 0.15}]
 
-    # source bar to the guard ring
-    rect metal1 -14.4 [expr {$y - 2.3}] -13.95 [expr {$y - 0.3}]
-    rect via1 -14.305 [expr {$y - 2.25}] -14.045 [expr {$y - 0.35}]
+            # band to the guard ring
+            rect metal1 -14.4 $low -13.95 $high
+            rect via1 -14.305 [expr {$low + 0.05}] -14.045 [expr {$high - 0.05}]
+        }
+    }
 }
 
-# spines, and the guard ring metal joined across the shared rings
-# The F spine and the VSS plates beside it are wide because the bank current runs the
-# length of the stack. Only capacitance is extracted, so their resistance is estimated
-# by hand in the level above.
-rect metal1 -14.215 0.025 -13.985 69.275
-rect metal2 -19 -4 -14 69.3
-rect via2 -18.8 -3.8 -14.2 69.1
-rect metal3 -19 -4 -6.6 69.3
-rect metal4 -19 -4 -6.6 69.3
-rect via3 -18.8 -0.5 -6.8 69.1
-rect metal2 14.6 0.5 15.3 68.9
-rect metal3 -6 3.765 6 71.6
+# spines, and the guard ring metal joined across the shared ring
+# Only capacitance is extracted, so the resistance of these spines is estimated by hand
+# and kept in the level above.
+rect metal1 -14.215 0.025 -13.985 [expr {$stack_top - 0.025}]
+rect metal2 -19 -4 -14 $stack_top
+rect via2 -18.8 -3.8 -14.2 [expr {$stack_top - 0.2}]
+rect metal3 -19 -4 -6.6 $stack_top
+rect metal4 -19 -4 -6.6 $stack_top
+rect via3 -18.8 -0.5 -6.8 [expr {$stack_top - 0.2}]
+rect metal5 -19 -4 -7.6 $stack_top
+rect via4 -18.5 -0.5 -8.1 [expr {$stack_top - 0.5}]
+rect metal2 14.6 0.5 15.3 [expr {$stack_top - 0.4}]
+rect metal3 -6 0.5 6 [expr {$cap_y - 10.75}]
+rect metal4 -6 0.5 6 [expr {$stack_top - 0.5}]
+rect via3 -5.8 0.7 5.8 [expr {$stack_top - 0.7}]
+rect metal5 -6 1.0 6 [expr {$stack_top - 0.5}]
+rect via4 -5.5 1.5 5.5 [expr {$stack_top - 1.0}]
 
 # gate and bias resistors
 place sky130_fd_pr__res_high_po_0p35 16.5 18.65 l 30
@@ -96,28 +119,37 @@ foreach x {16.5 18.5} {
 }
 
 # capacitor, top plate taken up to the X bus
-place sky130_fd_pr__cap_mim_m3_1 0 82.35 w 21.7 l 21.7
-rect metal4 -11.385 92.9 9.925 94.5
+place sky130_fd_pr__cap_mim_m3_1 0 $cap_y w 21.7 l 21.7
+rect metal4 -11.385 [expr {$cap_y + 10.55}] 9.925 [expr {$cap_y + 12.15}]
 
 # TOP CELL
 cellname create pt_capbank
 load pt_capbank -silent
 
 # bus lines, centres of the gate lines by bit
-# X and VSS carry the whole bank current along the row, so each is wide and on two metals.
-set gate_lines {-17.0 -19.0 -21.0}
-set vdd_line -14.75
+# X and VSS carry the whole bank current along the row, so each is tall and on two or three
+# metals. Both are fed at the middle of the row, between the fourth and fifth loads, where
+# the pins are.
+set gate_lines {-55.0 -57.0 -59.0}
+set vdd_line -52.75
 set right_end 320
-pin VSS metal3 -1.5 -13 $right_end -1
-rect metal4 -1.5 -13 $right_end -1
-rect via3 -1.3 -12.8 [expr {$right_end - 0.2}] -1.2
+set vss_low -51
+set x_low [expr {$cap_y + 11.65}]
+set x_high [expr {$x_low + 60}]
+rect metal3 -1.5 $vss_low $right_end -1
+rect metal4 -1.5 $vss_low $right_end -1
+rect metal5 -1.5 $vss_low $right_end -1
+rect via3 -1.3 [expr {$vss_low + 0.2}] [expr {$right_end - 0.2}] -1.2
+rect via4 -1 [expr {$vss_low + 0.5}] [expr {$right_end - 0.5}] -1.5
+pin VSS metal5 137 $vss_low 157 -1
 pin VDD metal3 -1.5 [expr {$vdd_line - 0.75}] $right_end [expr {$vdd_line + 0.75}]
 foreach line $gate_lines {
     rect metal3 -1.5 [expr {$line - 0.5}] $right_end [expr {$line + 0.5}]
 }
-pin X metal4 8 94 $right_end 110
-rect metal5 8 94 $right_end 110
-rect via4 8.5 94.5 [expr {$right_end - 0.5}] 109.5
+rect metal4 8 $x_low $right_end $x_high
+rect metal5 8 $x_low $right_end $x_high
+rect via4 8.5 [expr {$x_low + 0.5}] [expr {$right_end - 0.5}] [expr {$x_high - 0.5}]
+pin X metal5 150 $x_low 170 $x_high
 
 # bank cells 0, 1A-1B, 2A-2D
 set column 0
@@ -136,14 +168,18 @@ foreach {bit node} {0 F0 1 F1A 1 F1B 2 F2A 2 F2B 2 F2C 2 F2D} {
 }
 
 # fixed capacitor, bottom plate to VSS
-place sky130_fd_pr__cap_mim_m3_1 20 82.35 w 21.7 l 21.7
-rect metal4 8.615 92.9 29.925 94.5
-rect metal3 10 -4 30 71.5
+# Its strap is as wide as the gap to cell 0, because at code 7 it carries an eighth of the
+# bank current.
+place sky130_fd_pr__cap_mim_m3_1 20 $cap_y w 21.7 l 21.7
+rect metal4 8.615 [expr {$cap_y + 10.55}] 29.925 $x_low
+rect metal3 2 -4 41 [expr {$cap_y - 10.85}]
+rect metal4 2 -4 41 $stack_top
+rect via3 2.2 -0.5 40.8 [expr {$stack_top - 0.2}]
 
 # CODE BUFFERS
 # Two inverters a bit, P above N, each device with its own guard ring. The rows are placed
 # relative to the N row centre.
-set row -30.0
+set row -68.0
 set vss_rail [expr {$row - 1.65}]
 set vdd_rail [expr {$row + 5.3}]
 rect metal1 -1.3 [expr {$vss_rail - 0.25}] 20 [expr {$vss_rail + 0.25}]
