@@ -6,6 +6,9 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 
 * SMALL-SIGNAL DUT
+* rwx and rwvss are the wiring between the feed points at the middle of the bank and its
+* cells, lumped at code 7 with the kit's high metal sheet resistance. Extraction is
+* capacitance only, so pewtank_core carries the same two resistors.
 * The bank current is read by an ammeter at its own port, so the choke and the source
 * impedance drop out of C and Q.
 lbias vddpa xa 1u
@@ -15,25 +18,29 @@ rdrive drive drivea 50
 * thousands of steps and ran for minutes.
 cblock drivea xa 100p
 vprobe xa xaport 0
+rwx xaport xab 0.012
 va0 ca0 0 0
 va1 ca1 0 0
 va2 ca2 0 0
 rca0 ca0 ina0 1k
 rca1 ca1 ina1 1k
 rca2 ca2 ina2 1k
-xac xaport ina0 ina1 ina2 vdd 0 pt_capbank
+rwvss vssa 0 0.020
+xac xab ina0 ina1 ina2 vdd vssa pt_capbank
 
 * LARGE-SIGNAL DUT
 * X swings from -0.9 V to 4.65 V, the drain waveform's extremes at 1.89 V.
 vswing swing 0 sin(1.875 2.775 2.4g)
 rswing swing xt 1
+rtx xt xtb 0.012
+rtvss vsst 0 0.020
 vt0 ct0 0 0
 vt1 ct1 0 0
 vt2 ct2 0 0
 rct0 ct0 int0 1k
 rct1 ct1 int1 1k
 rct2 ct2 int2 1k
-xtr xt int0 int1 int2 vdd 0 pt_capbank
+xtr xtb int0 int1 int2 vdd vsst pt_capbank
 
 .control
 set num_threads=1
