@@ -32,7 +32,7 @@ XPB2 G2 CB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * must not grow much above 34 kohm.
 
 * CELL 0
-XC0 X F0 sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7 $ 0.52 pF step at tt, still 3.2 pF of span at ff_cold
+XC0 X F0 sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7 $ 0.55 pF step at tt, still 3.3 pF of span at ff_cold
 XRB0 VDD F0 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=30 $ 34 kohm, about 50 uA while the cell is on
 XRG0 G0 GS0 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=30 $ far above the gate's reactance at 2.4 GHz
 XM0 F0 GS0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 m=68 mult=68 ad=3.625 as=3.84 pd=25.29 ps=26.78 $ 1.7 mm a cell keeps the bank Q above 20 at ss_hot
