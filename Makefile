@@ -34,13 +34,19 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The extracted bank takes about 3.8 GB a bench run, so its configuration runs four at a time.
+# The configurations run side by side, each into its own log, which is printed once all
+# have ended. A configuration that leaves no status fails.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		jobs=; case $$config in *pt_capbank.toml) jobs="-j 4";; esac; \
-		signoff run $$jobs $$config || status=1; \
-		$(PYTHON) -m pewtank.bench_times build/signoff/$$(basename $$config .toml)/report.json || status=1; \
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+		test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config did not pass"; status=1; }; \
+		$(PYTHON) -m pewtank.bench_times build/signoff/$$name/report.json || status=1; \
 	done; exit $$status
 
 # BLOCK BENCHES

@@ -45,10 +45,29 @@ Driver and switch
   15 um fingers under the same strap gave 0.848 pF and 3.34 ohm, because the drain
   wiring per um of width did not change. The device alone is 0.398 fF/um at ss_hot,
   so 2.5 ohm needs 2.19 mm and 0.873 pF before any wiring.
-- **The extracted cap bank is too slow for the whole circuit.** Magic's extraction
-  gives every finger of the bank switches as a device of its own, 2,380 in all, and
-  one corner of the ``capbank`` bench then takes about 13 minutes. The bank is signed
-  off in its own configuration, and the whole circuit still simulates its schematic.
+- **The extracted cap bank was too slow.** Magic's extraction gives every finger of
+  the bank switches as a device of its own, so 5 um fingers gave 2,380 devices, and
+  one corner of the ``capbank`` bench took about 15 minutes and 3.8 GB. The switches
+  now have 25 um fingers (476 devices): a bench corner takes 1 min 46 s and 0.81 GB,
+  and ``signoff run signoff/pt_capbank.toml -j 2`` took 8 minutes. In a schematic
+  sweep, finger widths from 5 to 100 um left the lowest Q at 20.6 to 20.8. In the
+  whole circuit the extracted bank still triples a run (23.1 against 7.8 s for
+  10 ns at tt), so the whole circuit simulates the bank's schematic.
+- **Wider fingers would have hidden resistance in the stripes.** With metal 1 on 40 %
+  of each source and drain stripe, the rest of the stripe ran on local interconnect,
+  about 11 % of the on-resistance at 5 um fingers and unseen by a capacitance-only
+  extraction, and it grows steeply with finger width. The stripes now carry
+  alternating 2.5 um bands of metal 1 and 2. Bands of 1.25 um added 60 fF a cell from
+  F to VSS and were not taken.
+- **The bank's Q fell to 11.6 with its wiring.** The X and VSS buses were fed from one
+  end and were short (0.35 and 0.63 ohm end to end). They are now fed at the middle of
+  the row, taller and on more metal, with a wide strap for the fixed capacitor and
+  stacked cell spines. The wiring left between the feed points and the cells at code
+  7 is 0.012 ohm in X and 0.020 ohm in VSS at the high sheet resistance, kept as
+  resistors in the ``capbank`` bench and in ``pewtank_core``, and the lowest Q is
+  20.39 at ss_hot (``signoff run signoff/pt_capbank.toml``, extracted). The stripes'
+  local interconnect and contacts, about 0.009 ohm more at code 7, are in neither, and
+  a scratch extraction with resistance gave 17.9, so the margin is thin.
 
 Trim and tuning
 ---------------

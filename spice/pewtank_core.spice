@@ -3,7 +3,7 @@ Xduty CLK EN DUTY0 DUTY1 DUTY2 DUTY3 LOW P RUN VDD VSS pt_duty
 Xpredrv P Q VDD VSS pt_predrv
 Xfinal Q G RUN LOW VDD VSS pt_final
 Xswitch G SW_DRAIN VSS_SOURCE pt_switch
-Xbank X CTRIM0 CTRIM1 CTRIM2 VDD VSS pt_capbank
+Xbank X_BANK CTRIM0 CTRIM1 CTRIM2 VDD VSS_BANK pt_capbank
 
 * WIRE ESTIMATES
 Cwire_p P VSS 5f       ; duty generator to predriver, about 40 um
@@ -16,4 +16,10 @@ Cwire_low LOW VSS 5f
 * estimated from its geometry at the typical corner and kept here.
 Rstrap_drain SW_DRAIN SW 0.14     ; drain taps, metal 3 lines and the metal 4/5 bus to the SW pin
 Rstrap_source VSS_SOURCE VSS 0.14 ; source strips and the metal 2/3 straps to the VSS bus
+
+* BANK FEED
+* The drawn bank is fed at the middle of its row. These lump the bus, strap and plate
+* wiring between the feed points and the cells at code 7, at the high sheet resistance.
+Rbank_x X X_BANK 0.012
+Rbank_vss VSS_BANK VSS 0.020
 .ends pewtank_core
