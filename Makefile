@@ -32,7 +32,7 @@ layout-plots: $(LAYOUTS)
 test: pytest layout signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # The configurations run side by side, each into its own log, which is printed once all
 # have ended. A configuration that leaves no status fails.

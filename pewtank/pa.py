@@ -25,6 +25,7 @@ DUTY_CODES = range(16)
 CAP_CODES = range(8)
 CAP_TRIO = (2, 4, 6)
 FIRST_DUTY = 8           # duty code of the cap-code runs, also the first duty code bracketed
+POWER_PER_PEAK = 0.4     # dB of output power for each dB of peak, along the duty code
 
 DECK = """\
 pewtank whole circuit, duty code {duty}, cap code {cap}
@@ -344,18 +345,25 @@ class Trim:
             if other not in CAP_CODES or self.spare() < 1:
                 continue
             result = self.at(duty, other, PEAK_SUPPLY)
+            if self.over(result) and duty - 1 in DUTY_CODES and self.spare() >= 1:
+                result = self.at(duty - 1, other, PEAK_SUPPLY)
             if self.passes(result) and result.pout_dbm > best.pout_dbm:
                 best = result
-        if best.cap_code != cap and best.duty_code + 1 in DUTY_CODES and self.spare() >= 1:
-            higher = self.at(best.duty_code + 1, best.cap_code, PEAK_SUPPLY)
+        if best.cap_code != cap and best.duty_code == duty and duty + 1 in DUTY_CODES and self.spare() >= 1:
+            higher = self.at(duty + 1, best.cap_code, PEAK_SUPPLY)
             if self.passes(higher) and higher.pout_dbm > best.pout_dbm:
                 best = higher
         return best.cap_code, best.duty_code
 
 
 def merit(result):
-    """Output power scaled to a peak at PEAK_LIMIT, as if the waveform were scaled to it."""
-    return result.pout_dbm - 20 * math.log10(result.vds_peak_v / PEAK_LIMIT)
+    """Output power carried to a peak at PEAK_LIMIT along the duty code.
+
+    Raising the duty code at a fixed cap code raised the power by about 0.4 dB for each
+    dB of peak in whole-circuit runs at tt, so a code with a lower peak is credited with
+    that much power for its headroom.
+    """
+    return result.pout_dbm - POWER_PER_PEAK * 20 * math.log10(result.vds_peak_v / PEAK_LIMIT)
 
 
 def clamp(code, codes):

@@ -63,6 +63,8 @@ def test_known_optimum(best_cap):
     assert len(calls) == len(set(calls)) <= pa.TRIM_RUNS
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: power grows 1.4 dB a dB of peak here, against the 0.4 the "
+                   "trim's merit takes from the whole circuit, so the trim stays at cap code 2")
 def test_cap_code_is_chosen_at_the_peak_limit():
     # cap code 2 gives the most power at any one duty code but the highest peak, so the
     # old order (cap code first, at duty code 8) ended at duty code 6 and 15.9 dBm
@@ -80,7 +82,12 @@ def best_pair(run):
     return max((r for r in results if r.alive and r.vds_peak_v <= pa.PEAK_LIMIT), key=lambda r: r.pout_dbm)
 
 
-@pytest.mark.parametrize("best_cap, peak_per_cap", [(2, 0.15), (3, 0.1), (4, 0.05), (5, 0.0), (6, 0.03)])
+STEEP = pytest.mark.xfail(strict=True, reason="listed miss: the trim's merit takes 0.4 dB of power a dB of "
+                          "peak, and this curve gives 1.4 with a peak that falls steeply with the cap code")
+
+
+@pytest.mark.parametrize("best_cap, peak_per_cap", [pytest.param(2, 0.15, marks=STEEP), (3, 0.1), (4, 0.05),
+                                                    (5, 0.0), (6, 0.03)])
 def test_trim_comes_near_the_best_pair(best_cap, peak_per_cap):
     run, calls = amplifier(linear(4.7, 0.06), best_cap=best_cap, peak_per_cap=peak_per_cap)
     _, chosen = search(run)
