@@ -6,7 +6,7 @@ pewtank duty bench: duty code 0 to 15 at the switch gate, cap code 4
 .param segment={6*period}
 * code 0 until VDDG has settled at the slowest corner; lengthen freely, the post script
 * finds every code change from v(duty0_src)
-.param hold=45n
+.param hold=60n
 
 * SUPPLIES
 * pad, bond wire and package

@@ -3,7 +3,7 @@ pewtank enable bench: EN falls mid-burst and rises again 30 ns later
 .include spice/pewtank.spice
 
 .param period=416.6667p
-.param settle=45n
+.param settle=55n
 * Duty code near each corner's trim at 1.89 V: the bench runs at ff_cold and ss_hot,
 * so the code follows the temperature.
 .param duty_cold=3

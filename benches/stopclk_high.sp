@@ -3,7 +3,7 @@ pewtank stopped clock bench: CLK held high for 10 ns mid-burst, then resumed
 .include spice/pewtank.spice
 
 .param period=416.6667p
-.param settle=45n
+.param settle=55n
 * Duty code near each corner's trim at 1.89 V: the bench runs at ff_cold and ss_hot,
 * so the code follows the temperature.
 .param duty_cold=3

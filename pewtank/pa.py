@@ -16,7 +16,7 @@ LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
 F0 = 2.4e9
 PERIOD = 1 / F0
 LOAD = 50.0
-SETTLE = 45e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
+SETTLE = 55e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
 MEASURED_PERIODS = 12
 PEAK_LIMIT = 4.9         # highest peak V_ds that the trim accepts at the peak supply
 EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
