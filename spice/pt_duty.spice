@@ -124,11 +124,15 @@ XRUN2_P RUN run_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0
 XRUN2_N RUN run_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PULSE ENABLE
-* Pulses go on while VDDG ramps down after RUN falls, and stop once it is down.
+* After EN falls the pulses go on while VDDG ramps down, and stop once it is down.
+* After a stopped clock or a trip, with EN still high, they wait for RUN, so a clock
+* that resumes early never meets a half-discharged VDDG.
 XPEN_P1 pulse_en run_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPEN_P2 pulse_en LOW VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPEN_P2 pen_p en_buf VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPEN_P3 pulse_en LOW pen_p VDDF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPEN_N1 pulse_en run_b pen_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPEN_N2 pen_n1 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPEN_N2 pen_n1 en_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPEN_N3 pen_n1 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PULSE GATE
 XNAND_PA pulse_b A VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -140,9 +144,9 @@ XNAND_NE nand2 pulse_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 
 * ON-TIME LIMITER
 XLIMIT_P limit_drive pulse_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLIMIT_RES limit_drive limit VSS sky130_fd_pr__res_high_po_0p35 l=8  ; trips about 450 ps into a pulse
+XLIMIT_RES limit_drive limit VSS sky130_fd_pr__res_high_po_0p35 l=7  ; trips about 370 ps into a pulse at tt
 XLIMIT_N limit pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; resets within the low phase
-XLIMIT_CAP limit VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XLIMIT_CAP limit VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=2.8  ; G's stopped-clock pulse stays under 0.7 ns at ss_hot
 XTRIP1P limit_b limit VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTRIP1N limit_b limit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTRIP2P trip limit_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

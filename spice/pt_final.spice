@@ -1,32 +1,38 @@
 .subckt pt_final Q G RUN LOW VDD VSS
 
 * HEADER
-* 1.5 mm drops about 40 mV at the stages' 30 mA. Instances stay below 255 um so
-* ngspice bins them like the final stages.
-XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6 m=6 mult=6
+* 3 mm, because the header's drop during a G rising edge sets most of the edge
+* time left above an ideal rail at ss_hot. Instances stay below 255 um so ngspice
+* bins them like the final stages.
+XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6 m=12 mult=12
 
 * RAMP
 * HG is pulled down by a constant current through the Miller capacitor from VDDG, so
 * VDDG rises at I/C whatever the header's threshold and load. The same loop pulls HG up
 * at a larger current when RUN falls, against the pull-down below.
-XRAMP_C1 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  ; 2 pF each; with the header's C_gd about 4.5 pF
+XRAMP_C1 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  ; 2 pF each, with the header's C_gd about 5 pF
 XRAMP_C2 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
 XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XDN_SRC DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6  ; six units, about 330 uA
+XDN_SRC DN_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  ; eight units, about 400 uA
 XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FAST START
-* While VDDG is still below LOW's threshold, a current five times the ramp's takes HG
-* through the header's dead band, so the ramp starts within about 3 ns of RUN. VDDG
-* steps to about 0.8 V at tt, near the switch's threshold, before the slow ramp takes over.
+* Until the header conducts, a current five times the ramp's takes HG through the
+* header's dead band, so the ramp starts within about 3 ns of RUN. A replica of the
+* header ends it, not LOW, because LOW's threshold lets VDDG step to about 1 V first
+* and that step rings the feed resonance.
 XFAST_SRC FAST_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=10.44 pd=58.6 ps=78.1
 XFAST_SW1 HG RUN FAST_MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFAST_SW2 FAST_MID LOW FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFAST_SW2 FAST_MID DET_B FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDET_P DET HG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; header replica, 1/3000
+XDET_N DET REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 3 uA, 9 mA in the header
+XDETB_P DET_B DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDETB_N DET_B DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB_N PBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB_P PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUP_SRC UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24  ; 24 units, about 1.3 mA
+XUP_SRC UP_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48 mult=48  ; 48 units, about 2.5 mA
 XUP_SW HG RUN UP_TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RAMP END
@@ -34,16 +40,16 @@ XUP_SW HG RUN UP_TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * so once HG is below about 0.65 V it is pulled to ground at once.
 XEND_P END HG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; trips near 0.65 V, below the ramp's plateau
 XEND_N END HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSNAP_SW1 HG RUN SNAP_MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNAP_SW2 SNAP_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNAP_SW1 HG RUN SNAP_MID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  ; takes the 3 mm header's gate down within a few ns
+XSNAP_SW2 SNAP_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
 
 * PULL-DOWN AND CLAMP
 * With the clock stopped the stages draw only leakage, so VDDG is discharged here.
 * The clamp holds G once VDDG is down, when stage 8 can no longer drive it.
-XRUNB_P RUN_B RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRUNB_N RUN_B RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPULL VDDG RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.4  ; about 10 mA at full VDDG
-XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; low threshold, so LOW falls near 0.65 V at tt
+XRUNB_P RUN_B RUN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRUNB_N RUN_B RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPULL VDDG RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.07 pd=183.3 ps=190.3  ; outruns the ramp-down with no load
+XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; low threshold, so LOW rises near 0.65 V at tt
 XSENSE_P SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSENSEB_P SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSENSEB_N SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,9 +64,12 @@ XLOWB_N LOW_B LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XCLAMP G HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.4  ; about 50 ohm against X's ring through C_gd
 
 * STAGE 7
-XN7 B Q VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.27 pd=187 ps=202.5
-XP7_1 B Q VDDG VDDG sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
-XP7_2 B Q VDDG VDDG sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
+* Fed from VDD, not VDDG. On a low VDDG the stage's weak high level left stage 8
+* unable to pull G down, so G sat near VDDG for several ns while VDDG passed VDD/2.
+* With the full swing at B, G pulses at every height of the ramp.
+XN7 B Q VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=32 ad=34.8 as=36.97 pd=249.5 ps=265.1  ; sets G's rising edge
+XP7_1 B Q VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
+XP7_2 B Q VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=30 ad=32.62 as=34.8 pd=233.7 ps=249.3
 
 * STAGE 8
 * Sized for 20-80 % edges under 40 ps at ss_hot into the switch gate (about
@@ -77,7 +86,9 @@ XP8_4 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15
 * VDDG DECOUPLING
 * 40 units, 72 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
 * in some 50 ps, which the header cannot supply, so this sets the dip on VDDG.
+* The thin-oxide units sit under the MIM and add about 100 pF.
 XCG VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40
+XCGM VSS VDDG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1200 mult=1200  ; 2 um channels, so about 10 ps behind the MIM
 
 * VDD DAMPING
 * The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
