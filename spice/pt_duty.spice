@@ -146,7 +146,7 @@ XNAND_NE nand2 pulse_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 XLIMIT_P limit_drive pulse_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLIMIT_RES limit_drive limit VSS sky130_fd_pr__res_high_po_0p35 l=6  ; trips 330 ps into a pulse at ff_cold, 630 ps at ss_cold
 XLIMIT_N limit pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; resets within the low phase
-XLIMIT_CAP limit VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4  ; the gates' delay dominates at ss_cold, so the RC is small
+XLIMIT_CAP limit VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4  ; sized at ss_cold, where the trip comes latest
 XTRIP1P limit_b limit VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTRIP1N limit_b limit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTRIP2P trip limit_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
