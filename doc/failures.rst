@@ -216,4 +216,45 @@ Duty generator and soft start
   is below about 0.65 V. The first version of that detector tripped near 1.1 V, on
   the ramp's plateau, so the ramp ended within 5 to 7 ns and the start-up peak at
   ff_cold reached 6.40 V at duty code 8 (5.54 V with the slow ramp).
+- **G was held high in the middle of the ramp.** With stage 7 on VDDG, B rose only to
+  VDDG's height, and near 1 V stage 8 could not pull G down in the short low phase of
+  the high codes, so G sat near VDDG for 1.2 to 4.9 ns (``stopclk_high`` at ff_cold and
+  ss_hot, 1.89 V). Stage 7 now runs from VDD, and G pulses at every height of the
+  ramp. The longest G pulse is now 0.35 ns at ff_cold and 0.55 ns at ss_hot.
+- **Pulses resumed on a half-discharged VDDG.** Pulses were allowed whenever RUN was
+  high or VDDG was not down, so a clock that came back pulsed at part of VDDG and
+  kicked X. After RUN falls they now go on only while EN is low.
+- **The pull-down and re-arm were slow.** A 20 um pull-down against a 1.3 mA pull-up
+  took about 24 ns to bring VDDG down at ss_hot, RUN came back 15 ns after the clock
+  resumed, and the power 40 ns later was 1.9 dB low. A 160 um pull-down and twice the
+  pull-up bring it to 0.22 dB.
+- **The fast start stepped VDDG to about 1 V.** Ended by LOW, it rang the feed
+  resonance. A small replica of the header now ends it once the header conducts.
+- **G's rise lost 5.5 ps to the header.** The header's drop and VDDG's dip at each
+  edge took the rise at ss_hot from 38.2 ps on an ideal rail to 44.9 ps. A 3 mm
+  header, a 240 um stage-7 NMOS and about 100 pF of thin-oxide decoupling on VDDG
+  give 39.1 ps (``final`` bench, schematic). The driver supply at tt rose to 69.3 mW
+  against the 65 mW budget.
+- **The limiter was too long at ss_cold.** Gate delays dominate there, and the stopped
+  clock gave a 0.83 ns pulse at P. The limiter's RC is now 6 squares and 2 x 2.4 um,
+  for 0.63 ns.
+- **VDDG settles later at the ss corners.** At 1.71 V it reaches 99 % only near 47 ns
+  after EN rises, so with a 45 ns hold the duty bench read 15.0 % of VDD at ss_hot and
+  14.5 % at ss_cold against the 1 % row. The benches now settle for 55 ns (``pa`` and
+  the transient benches) and hold code 0 for 60 ns (``duty``). The ramp rate varies
+  about 1.8 times between ff_cold at 1.89 V and ss at 1.71 V, from the resistor and
+  MIM corners, the reference's temperature coefficient and the supply, so a rise of at
+  least 16 ns at ff_cold and settling by about 35 ns at ss cannot both be met with the
+  resistor reference. A switched-capacitor reference clocked from the drive would tie
+  the rate to a MIM ratio and the clock, and is not built.
+- **A restart overshoots the steady peak at ff_cold.** With the switch off the choke
+  rings with X for tens of ns, and every restart's ramp meets that ring. At ff_cold and
+  1.89 V with duty code 3 the steady peak is 5.67 V, and the restarts reach 5.68 V
+  (``enable``), 5.81 V (``stopclk_low``) and 5.99 V (``stopclk_high``). Three
+  attempts at the ramp current (6, 7 and 8 units) left the clock-high restart 0.22 to
+  0.32 V above the steady peak.
+- **Tried and dropped in the soft start.** A switched-capacitor ramp reference whose
+  NMOS dump switch did not pass charge near 0.9 V, which inverted the corner spread.
+  A higher snap threshold, which fired mid-ramp and gave 7.07 V at ff_cold. A doubled
+  fast-start current, which gave a 12 ns rise at ff_cold.
 
