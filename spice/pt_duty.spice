@@ -11,13 +11,16 @@ XCLK_INP clkb CLK VDDF VDDF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XCLK_INN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LEG BIAS
-* A PMOS at full drive feeds each diode, so the leg current follows the PMOS
-* precharge devices over corners and the stages keep their balance.
+* The stretch diode is fed by a PMOS at full drive, so the stretch grows at the
+* slow corners and lifts their duty. The path diode is fed by a poly resistor,
+* whose current moves far less over corners, because with a PMOS feed the
+* starved path slowed more than the stretch at ss_cold and the law spread by
+* about five codes between the corners.
 XBIAS_STRETCH_SRC bias_stretch VSS VDDF VDDF sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; 53 uA into four units, 13 uA a leg at tt
 XBIAS_STRETCH_SW bias_stretch VDDF bias_stretch_leg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 XBIAS_STRETCH_LEG bias_stretch_leg bias_stretch VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 XBIAS_STRETCH_CAP bias_stretch VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; decoupling
-XBIAS_PATH_SRC bias_path VSS VDDF VDDF sky130_fd_pr__pfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  ; 30 uA a leg at tt
+XBIAS_PATH_SRC VDDF bias_path VSS sky130_fd_pr__res_high_po_0p35 l=14  ; about 15 kohm, 57 uA into four units, 14 uA a leg at tt
 XBIAS_PATH_SW bias_path VDDF bias_path_leg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 XBIAS_PATH_LEG bias_path_leg bias_path VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 XBIAS_PATH_CAP bias_path VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -27,12 +30,12 @@ XCLK_WIDEN clk_wide stretch_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87
 
 * STRETCH STAGE
 * Its legs delay the falling edge of clk_wide and widen the starved stage's
-* window. 58 legs keep a precharge window of about 100 ps at ss_cold, and the
-* stretch grows with the slow corners, which lifts their duty.
+* window. 50 legs leave a precharge window of about 180 ps at ss_cold; 40 legs
+* no longer precharge the starved node there.
 XSTRETCH_PRE stretch clkb VDDF VDDF sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; well above the leg current it fights
 XSTRETCH_CAS stretch VDDF stretch_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; keeps the legs in saturation
-XSTRETCH_SW stretch_tail VDDF stretch_leg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=58 mult=58  ; leg switch
-XSTRETCH_LEG stretch_leg bias_stretch VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 mult=58  ; unit leg, 1 um2 for matching
+XSTRETCH_SW stretch_tail VDDF stretch_leg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50  ; leg switch
+XSTRETCH_LEG stretch_leg bias_stretch VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50  ; unit leg, 1 um2 for matching
 XSTRETCH_CAP stretch VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; sets the slope with the legs
 XSTRETCH_INVP stretch_b stretch VDDF VDDF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSTRETCH_INVN stretch_b stretch VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,12 +50,14 @@ XFIXED_INVP A fixed VDDF VDDF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 XFIXED_INVN A fixed VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STARVED PATH
-* Legs 0 to 7 are always on and the binary legs follow D0 to D3, one unit per
-* instance. Eight fixed legs put code 0 just under a duty of 0.30 at ff_cold. The path carries no soft start, so its delay is set by the code alone.
+* Twelve legs are always on and the binary legs follow D0 to D3. Twelve keep
+* the steps near 0.03 where the slow corners cross 0.30, and still put code 0
+* near 0.21 at G at ff_cold. The path carries no soft start, so its delay is
+* set by the code alone.
 XSTARVED_PRE starved clk_wide VDDF VDDF sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSTARVED_CAS starved VDDF starved_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTARVED_ON_SW starved_tail VDDF starved_leg_on VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
-XSTARVED_ON_LEG starved_leg_on bias_path VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XSTARVED_ON_SW starved_tail VDDF starved_leg_on VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 mult=12
+XSTARVED_ON_LEG starved_leg_on bias_path VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12
 XSTARVED_D0_SW starved_tail D0 starved_leg_d0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSTARVED_D0_LEG starved_leg_d0 bias_path VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTARVED_D1_SW starved_tail D1 starved_leg_d1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
@@ -131,12 +136,14 @@ XPEN_N1 pulse_en run_b pen_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 XPEN_N2 pen_n1 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PULSE GATE
-XNAND_PA pulse_b A VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNAND_PB pulse_b B VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNAND_PE pulse_b pulse_en VDDF VDDF sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNAND_NB pulse_b B nand1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; B last in, next to the output
-XNAND_NA nand1 A nand2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNAND_NE nand2 pulse_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* With 3 um devices an overlap of A and B of 85 ps gave only a runt at P at
+* ss_hot. At 8 um P reaches full height down to a duty of about 0.23 there.
+XNAND_PA pulse_b A VDDF VDDF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNAND_PB pulse_b B VDDF VDDF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNAND_PE pulse_b pulse_en VDDF VDDF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNAND_NB pulse_b B nand1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; B last in, next to the output
+XNAND_NA nand1 A nand2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNAND_NE nand2 pulse_en VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ON-TIME LIMITER
 XLIMIT_P limit_drive pulse_b VDDF VDDF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -151,7 +158,7 @@ XTRIP2N trip limit_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * OUTPUT
 XOUT_P1 out_stack trip VDDF VDDF sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; stacked pair, so P rises about as fast as it falls
 XOUT_P2 P pulse_b out_stack VDDF sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOUT_N1 P pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XOUT_N1 P pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XOUT_N2 P trip VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * WIRE ESTIMATES

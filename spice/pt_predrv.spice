@@ -6,38 +6,39 @@ XN1 A1 P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=
 XP1 A1 P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * STAGE 2
-* Eight stages at a taper of about 1.8, because six at 2.2 lost pulses of 0.30
-* of the period at ss_hot. Stages with a narrow high pulse at the output have a
-* P/N ratio of 2.4 and the others 2.15, which favours the device that starts
-* each narrow pulse.
-XN2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XP2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78
+* Eight stages at an even taper of about 1.83 from stage 1 to the 630 um of
+* stage 7 in pt_final. The earlier taper of 1.75 ended in a stage 8 at a fanout
+* of 3.7, which lost pulses below 0.28 of the period at ss_hot. Stages with a
+* narrow high pulse at the output have a P/N ratio of 2.4 and the others 2.15,
+* which favours the device that starts each narrow pulse.
+XN2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XP2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * STAGE 3
-XN3 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.25 l=0.15 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
-XP3 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XN3 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.33 l=0.15 nf=1 ad=1.546 as=1.546 pd=11.24 ps=11.24
+XP3 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=11.47 l=0.15 nf=2 ad=1.663 as=3.326 pd=12.05 ps=24.1
 
 * STAGE 4
-XN4 A4 A3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XP4 A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=12.7 l=0.15 nf=1 ad=3.683 as=3.683 pd=25.98 ps=25.98
+XN4 A4 A3 VSS VSS sky130_fd_pr__nfet_01v8 w=9.03 l=0.15 nf=1 ad=2.619 as=2.619 pd=18.64 ps=18.64
+XP4 A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=21.67 l=0.15 nf=4 ad=3.142 as=4.713 pd=22.83 ps=34.25
 
 * STAGE 5
-XN5 A5 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP5 A5 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=21.5 l=0.15 nf=2 ad=3.1175 as=6.235 pd=22.08 ps=44.16
+XN5 A5 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=17.87 l=0.15 nf=2 ad=2.591 as=5.182 pd=18.45 ps=36.9
+XP5 A5 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=38.43 l=0.15 nf=6 ad=5.572 as=7.43 pd=40.17 ps=53.56
 
 * STAGE 6
-XN6 A6 A5 VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 nf=2 ad=2.349 as=4.698 pd=16.78 ps=33.56
-XP6 A6 A5 VDD VDD sky130_fd_pr__pfet_01v8 w=38.9 l=0.15 nf=4 ad=5.6405 as=8.4607 pd=40.06 ps=60.09
+XN6 A6 A5 VSS VSS sky130_fd_pr__nfet_01v8 w=30.29 l=0.15 nf=4 ad=4.392 as=6.588 pd=31.45 ps=47.18
+XP6 A6 A5 VDD VDD sky130_fd_pr__pfet_01v8 w=72.71 l=0.15 nf=8 ad=10.54 as=13.18 pd=75.03 ps=93.79
 
 * STAGE 7
-XN7 A7 A6 VSS VSS sky130_fd_pr__nfet_01v8 w=30.6 l=0.15 nf=4 ad=4.437 as=6.6555 pd=31.76 ps=47.64
-XP7 A7 A6 VDD VDD sky130_fd_pr__pfet_01v8 w=65.8 l=0.15 nf=8 ad=9.541 as=11.9262 pd=68.12 ps=85.15
+XN7 A7 A6 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9
+XP7 A7 A6 VDD VDD sky130_fd_pr__pfet_01v8 w=129 l=0.15 nf=14 ad=18.7 as=21.38 pd=133.1 ps=152.1
 
 * STAGE 8
 * A P/N ratio of 2.0 narrows the pulse at Q, which takes back the widening of
 * the stages before it and of stages 7 and 8 in pt_final.
-XN8 Q A7 VSS VSS sky130_fd_pr__nfet_01v8 w=56.4 l=0.15 nf=6 ad=8.178 as=10.904 pd=58.14 ps=77.52
-XP8 Q A7 VDD VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+XN8 Q A7 VSS VSS sky130_fd_pr__nfet_01v8 w=115 l=0.15 nf=14 ad=16.67 as=19.06 pd=119.1 ps=136.1
+XP8 Q A7 VDD VDD sky130_fd_pr__pfet_01v8 w=230 l=0.15 nf=26 ad=33.35 as=35.92 pd=237.5 ps=255.8
 
 * WIRE ESTIMATES
 CWIRE_A1 A1 VSS 2f
