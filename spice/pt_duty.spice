@@ -13,9 +13,8 @@ XCLK_INN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * LEG BIAS
 * The stretch diode is fed by a PMOS at full drive, so the stretch grows at the
 * slow corners and lifts their duty. The path diode is fed by a poly resistor,
-* whose current moves far less over corners, because with a PMOS feed the
-* starved path slowed more than the stretch at ss_cold and the law spread by
-* about five codes between the corners.
+* whose current moves far less over corners. With a PMOS feed the starved path
+* slowed more than the stretch at ss_cold, which fell several codes behind tt.
 XBIAS_STRETCH_SRC bias_stretch VSS VDDF VDDF sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; 53 uA into four units, 13 uA a leg at tt
 XBIAS_STRETCH_SW bias_stretch VDDF bias_stretch_leg VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 XBIAS_STRETCH_LEG bias_stretch_leg bias_stretch VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
@@ -50,10 +49,9 @@ XFIXED_INVP A fixed VDDF VDDF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 XFIXED_INVN A fixed VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STARVED PATH
-* Twelve legs are always on and the binary legs follow D0 to D3. Twelve keep
-* the steps near 0.03 where the slow corners cross 0.30, and still put code 0
-* near 0.21 at G at ff_cold. The path carries no soft start, so its delay is
-* set by the code alone.
+* Twelve legs are always on and the binary legs follow D0 to D3. Twelve put
+* code 0 near 0.21 at G at ff_cold and code 15 near 0.50 at tt. The path
+* carries no soft start, so its delay is set by the code alone.
 XSTARVED_PRE starved clk_wide VDDF VDDF sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSTARVED_CAS starved VDDF starved_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTARVED_ON_SW starved_tail VDDF starved_leg_on VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 mult=12
