@@ -257,4 +257,25 @@ Duty generator and soft start
   NMOS dump switch did not pass charge near 0.9 V, which inverted the corner spread.
   A higher snap threshold, which fired mid-ramp and gave 7.07 V at ff_cold. A doubled
   fast-start current, which gave a 12 ns rise at ff_cold.
+- **P was a runt at the slow corners.** With 3 um NAND devices in a three-high stack,
+  an 85 ps overlap of A and B gave only a 0.5 V runt at P at ss_hot. With 8 um NMOS and
+  3 um PMOS in the pulse gate, P reaches full height down to a duty of about 0.23
+  there (``dutygen`` bench, schematic).
+- **The predriver's last stage killed narrow pulses.** The old taper ended in a stage 8
+  at a fanout of 3.7 into pt_final, which lost pulses at P below about 0.28 at ss_hot.
+  An even taper of 1.83 up to stage 7 passes 0.26, and the driver takes about 6 mW
+  more at tt.
+- **The law spread across the corners.** With the starved path's bias fed from a PMOS
+  at full drive, the starved path slowed more than the stretch at ss_cold and fell
+  several codes behind tt. The path bias is now fed from a poly resistor, while the
+  stretch keeps its PMOS feed, and code 15 lies within about 0.06 across the corners.
+  Twelve always-on legs and 50 stretch legs put the first live code below 0.30 at
+  every corner, so the step up to it is never counted.
+- **The chain amplifies the duty step at ss_cold.** The step at P stays at 0.03 to
+  0.04, but the chain from P to G widens a pulse by +0.021 below a duty of about 0.40
+  and +0.038 above it, so the largest step at G touching 0.30 to 0.45 is 0.0575 at
+  ss_cold against 0.05 (``duty`` bench, schematic, before the final stages' rework).
+  Three attempts are recorded: this law (0.0575), the stretch bias as a 1.8 um PMOS
+  and a 60 um resistor (0.0559, run at ss_cold only), and a 2.5 um stage-1 NMOS in the
+  predriver (0.058, which lifted the lowest duty at ss_hot to 0.309).
 
