@@ -18,6 +18,7 @@ PERIOD = 1 / F0
 LOAD = 50.0
 SETTLE = 55e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
 MEASURED_PERIODS = 12
+STOP_MARGIN = 20e-12      # the run ends past the last measured period, so rounding never cuts it
 PEAK_LIMIT = 4.9         # highest peak V_ds that the trim accepts at the peak supply
 EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
 TRIM_RUNS = 10
@@ -183,7 +184,7 @@ def deck(duty, cap, supply, header, netlist, wave):
     return DECK.format(duty=duty, cap=cap, header=header, netlist=netlist, root=ROOT,
                        vdd=supply.vdd, vddpa=supply.vddpa, half=PERIOD / 2 - 30e-12, period=PERIOD,
                        codes=code_sources(duty, cap, supply.vdd), load=LOAD,
-                       stop=SETTLE + MEASURED_PERIODS * PERIOD, wave=wave, vectors=" ".join(VECTORS))
+                       stop=SETTLE + MEASURED_PERIODS * PERIOD + STOP_MARGIN, wave=wave, vectors=" ".join(VECTORS))
 
 
 def simulate(folder, duty, cap, supply):
