@@ -4,11 +4,12 @@ pewtank stopped clock bench: CLK held low for 10 ns mid-burst, then resumed
 
 .param period=416.6667p
 .param settle=55n
-* Duty code near each corner's trim at 1.89 V: the bench runs at ff_cold and ss_hot,
-* so the code follows the temperature.
-.param duty_cold=3
-.param duty_hot=13
-.param cap_code=4
+* Codes of each corner's trim: the bench runs at ff_cold and ss_hot, so the codes
+* follow the temperature.
+.param duty_cold=6
+.param duty_hot=15
+.param cap_cold=7
+.param cap_hot=2
 .param before={floor(settle/period+0.5)+12}
 .param stop_at={before*period}
 .param hold=10n
@@ -43,9 +44,9 @@ Rduty0 duty0_src duty0 1k
 Rduty1 duty1_src duty1 1k
 Rduty2 duty2_src duty2 1k
 Rduty3 duty3_src duty3 1k
-Vctrim0 ctrim0_src 0 {vdd*(floor(cap_code)-2*floor(cap_code/2))}
-Vctrim1 ctrim1_src 0 {vdd*(floor(cap_code/2)-2*floor(cap_code/4))}
-Vctrim2 ctrim2_src 0 {vdd*(floor(cap_code/4)-2*floor(cap_code/8))}
+Bctrim0 ctrim0_src 0 v = temper > 20 ? {vdd*(floor(cap_hot)-2*floor(cap_hot/2))} : {vdd*(floor(cap_cold)-2*floor(cap_cold/2))}
+Bctrim1 ctrim1_src 0 v = temper > 20 ? {vdd*(floor(cap_hot/2)-2*floor(cap_hot/4))} : {vdd*(floor(cap_cold/2)-2*floor(cap_cold/4))}
+Bctrim2 ctrim2_src 0 v = temper > 20 ? {vdd*(floor(cap_hot/4)-2*floor(cap_hot/8))} : {vdd*(floor(cap_cold/4)-2*floor(cap_cold/8))}
 Rctrim0 ctrim0_src ctrim0 1k
 Rctrim1 ctrim1_src ctrim1 1k
 Rctrim2 ctrim2_src ctrim2 1k
