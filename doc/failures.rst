@@ -124,7 +124,17 @@ Whole circuit
   the driver chain. Probed at code 0, the starved path's delay over the fixed path's
   fell from 91.6 to 77.9 ps, because the legs' current grows faster than the swing
   they discharge, and the output stage's falling delay grew by 16 ps, because a
-  wider pulse at B takes the NAND's output further down. Not fixed yet.
+  wider pulse at B takes the NAND's output further down. At ss_cold the supply is
+  barely above the two thresholds, so B's sense inverter rises slowly (101 ps at
+  1.71 V) and its delay follows the supply as well. Feeding the starved path's bias
+  from a poly resistor, taken with the duty law's retune, brought the shift at tt to
+  -0.011 (``pa`` at tt, duty code 14). A study in a scratch copy of the earlier law
+  went further: a constant-gm reference for both leg biases, with a start-up, and a
+  low-threshold PMOS in B's sense inverter held the duty at G within +0.016 between
+  the corner's own supply and 1.89 V at every corner, against up to +0.157, but it
+  lost code 2 at ss_hot, doubled the mismatch spread at tt code 3 (0.373 to 0.397 at
+  P over four seeds) and let the bias take 150 to 200 ns to settle after power-up at
+  ss_hot. It has not been carried onto the retuned law.
 - **A trim run without pulses stopped the bench.** A code that swallowed every pulse
   left VDDPA idle, and the bench exited on the zero supply power. Such a run now
   reads as zero drain efficiency, so the trim never chooses it and steps the duty
