@@ -264,11 +264,14 @@ class Trim:
     duty code higher. The chosen codes are then run at the corner's own supply.
     """
 
-    def __init__(self, run, own, budget=TRIM_RUNS):
+    def __init__(self, run, own, budget=TRIM_RUNS, bench=None):
         self.run = run
         self.own = own
         self.budget = budget
         self.results = {}
+
+        # runs kept for the chosen codes at the corner's own supply and the bench's
+        self.kept = 1 if bench in (own, PEAK_SUPPLY) else 2
 
     def at(self, duty, cap, supply):
         key = (duty, cap, supply)
@@ -295,8 +298,8 @@ class Trim:
         return result.alive and result.vds_peak_v <= PEAK_LIMIT
 
     def spare(self):
-        """Runs left once the chosen codes are run at the corner's own supply and at one other."""
-        return self.budget - self.runs - 2
+        """Runs left once the chosen codes are run at the corner's own supply and the bench's."""
+        return self.budget - self.runs - self.kept
 
     def cap_code(self):
         trio = [self.at(FIRST_DUTY, cap, PEAK_SUPPLY) for cap in CAP_TRIO]
@@ -342,7 +345,7 @@ class Trim:
         best = self.at(duty, cap, PEAK_SUPPLY)
         if not self.passes(best):
             return cap, duty
-        for other in (cap + 1, cap - 1):
+        for other in self.sides(cap):
             if other not in CAP_CODES or self.spare() < 1:
                 continue
             result = self.at(duty, other, PEAK_SUPPLY)
@@ -355,6 +358,17 @@ class Trim:
             if self.passes(higher) and higher.pout_dbm > best.pout_dbm:
                 best = higher
         return best.cap_code, best.duty_code
+
+    def sides(self, cap):
+        """The two neighbouring cap codes, the side whose cap-code run has the better merit first."""
+        trio = {r.cap_code: r for (duty, _, supply), r in self.results.items()
+                if duty == FIRST_DUTY and supply == PEAK_SUPPLY and r.cap_code in CAP_TRIO}
+        def score(other):
+            nearest = [c for c in trio if (c - cap) * (other - cap) > 0]
+            if not nearest:
+                return float("-inf")
+            return merit(trio[min(nearest, key=lambda c: abs(c - cap))])
+        return sorted((cap + 1, cap - 1), key=score, reverse=True)
 
 
 def merit(result):
@@ -390,7 +404,7 @@ def main():
     bench = bench_supply()
     own = corner_supply(corner)
 
-    trim = Trim(lambda duty, cap, supply: simulate(folder, duty, cap, supply), own)
+    trim = Trim(lambda duty, cap, supply: simulate(folder, duty, cap, supply), own, bench=bench)
     try:
         chosen = trim.search()
     except TrimError as error:

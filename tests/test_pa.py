@@ -163,5 +163,6 @@ def test_bench_judges_the_own_codes_at_its_supply(monkeypatch, capsys, tmp_path,
     assert out["cap_code"] == "4"
     assert out["vds_peak_v"] == f"{(4.3 + 0.6) * float(vddpa) / 1.89:.4f}"
     assert out["trim_runs"] == str(len(calls))
-    assert len(calls) == 3 + 4 + 1 + 1 + extra <= pa.TRIM_RUNS
+    # cap runs, bracket, neighbours while runs are left, own supply, another bench supply
+    assert len(calls) == 3 + 4 + (2 - extra) + 1 + extra == pa.TRIM_RUNS
     assert (6, 4, Supply(vdd, vddpa)) in calls

@@ -257,3 +257,23 @@ def test_spent_budget_fails():
     run, _ = amplifier(linear(4.7, 0.06))
     with pytest.raises(pa.TrimError, match="budget"):
         pa.Trim(run, TT, budget=4).search()
+
+
+def test_runs_kept_for_the_bench_supply():
+    run, _ = amplifier(linear(4.7, 0.06))
+    assert pa.Trim(run, TT, bench=TT).kept == 1
+    assert pa.Trim(run, TT, bench=PEAK_SUPPLY).kept == 1
+    assert pa.Trim(run, TT, bench=Supply(1.75, 1.75)).kept == 2
+    assert pa.Trim(run, TT).kept == 2
+
+
+def test_neighbour_on_the_better_merit_side_first():
+    # cap code 2 has the most power at duty code 8, cap code 6 the lowest peak
+    run, _ = amplifier(linear(4.7, 0.06), best_cap=3, peak_per_cap=0.1)
+    trim = pa.Trim(run, TT, bench=TT)
+    for cap in pa.CAP_TRIO:
+        trim.at(pa.FIRST_DUTY, cap, PEAK_SUPPLY)
+    scores = {cap: pa.merit(trim.results[pa.FIRST_DUTY, cap, PEAK_SUPPLY]) for cap in pa.CAP_TRIO}
+    first, second = trim.sides(4)
+    assert {first, second} == {3, 5}
+    assert first == (3 if scores[2] > scores[6] else 5)
