@@ -28,39 +28,54 @@ Ratio", Section II) at D = 0.40 with the 50 ohm load as R.
 
 ## Results
 
-The circuit was reworked after the last complete sign-off run: the soft start moved
-from the duty generator's delay path into a header that ramps the final stages' rail
-VDDG, the duty generator got a RUN latch, a clock watch and its own filtered supply,
-the switch was drawn and is simulated from its extracted layout (1.62 mm, with 0.14
-ohm straps on each side in `pewtank_core`), the cap bank was drawn, and the trim was
-rewritten to bracket the duty code at 1.89 V. No whole `signoff run` of
-`signoff/pewtank.toml` has completed on this circuit yet, so its rows stand open as a
-group in `signoff/pending`, with every figure known to miss listed beside it.
+The figures below come from a clean-clone run of `bash .ci/run`, which runs `signoff
+run` on every configuration in `signoff/`. The whole circuit is simulated from the
+schematics of the duty generator, predriver, final stages and cap bank and from the
+extracted layout of the switch, with the straps' and the bank feed's resistances in
+`pewtank_core`. `spec/values.csv` of that run marks every whole-circuit figure as
+schematic. The drawn blocks' rows come from their own configurations, on extracted
+netlists. The whole configuration ends in SIGNOFF OPEN, with the rows that miss listed
+in `signoff/pending`, and `pt_switch` and `pt_capbank` end in SIGNOFF PASS.
 
-The figures we have for this circuit come from single runs on the schematic (whole
-circuit with the extracted switch only where noted), at a fixed duty code 8 and cap
-code 4 rather than the trimmed codes:
+Whole circuit after trim (`pa` bench; the peak at 1.89 V with the corner's codes):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Row |
+|---|---|---|---|---|---|
+| duty code, cap code | 14, 5 | 15, 3 | 15, 2 | 6, 7 | |
+| output power (dBm) | 15.98 | 15.20 | 14.41 | 17.36 | at least 16 at tt, 14 elsewhere |
+| drain efficiency (%) | 48.4 | 46.3 | 51.8 | 62.3 | at least 30 |
+| peak V_ds at 1.89 V (V) | 4.82 | 4.52 | 4.70 | 4.63 | at most 5.0 |
+| duty at G | 0.498 | 0.565 | 0.512 | 0.422 | |
+| total DC power (mW) | 154.9 | | | | at most 320 at tt |
+| VDDG 10 to 90 % rise (ns) | | 30.2 | | 17.3 | at least 16 |
+
+Duty bench, and the transient benches at 1.89 V:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Row |
+|---|---|---|---|---|---|
+| lowest duty at G | 0.241 | 0.279 | 0.294 | 0.218 | at most 0.30 |
+| highest duty at G | 0.514 | 0.564 | 0.510 | 0.553 | at least 0.45 |
+| largest step touching 0.30 to 0.45 | 0.030 | 0.061 | 0.042 | 0.036 | at most 0.05 |
+| whole-run peak V_ds, clock held high / low (V) | | | 4.99 / 4.73 | 5.24 / 5.08 | at most 5.0 |
+| longest G pulse, clock held high (ns) | | | 0.56 | 0.36 | at most 0.7 |
+| whole-run peak V_ds, EN low for 30 ns (V) | | | 4.71 | 4.81 | at most 5.0 |
+
+Over the 20 fixed seeds at tt the lowest duty is at most 0.282, the highest at least
+0.496, the duty is monotonic and the largest step is 0.045. Block figures:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VDDG 10 to 90 % rise (ns) | 22.1* | 19.5 | 27.2 | 16.3 | whole circuit, schematic switch |
-| duty at G, code 8 | 0.41* | 0.48 | 0.46 | 0.59 | same runs |
-| output power at code 8 (dBm) | 15.4* | 13.8 | 12.4 | 17.3 | same runs |
-| G rise / fall, 20 to 80 % (ps) | | | 44.9 / 39.0 | | `final` bench, schematic, eight-stage predriver |
-| switch C_ds (pF), extracted | 0.833 | 0.835 | 0.842 | 0.824 | `switch` bench, `signoff run signoff/pt_switch.toml` |
+| switch C_ds (pF) | 0.833 | 0.835 | 0.842 | 0.824 | `switch` bench, extracted |
 | switch R_on (ohm) | 2.39 | 2.22 | 3.39 | 1.63 | same |
+| G rise / fall (ps) | | | 38.2 / 35.1 | | `final` bench, schematic |
+| bank span (pF) / lowest Q | 3.87 / 30.8 | 4.50 / 29.4 | 4.47 / 20.4 | 3.29 / 47.8 | `capbank` bench, extracted, `signoff run signoff/pt_capbank.toml` |
 
-The tt figures marked * come from the run before the duty generator's output stage
-was strengthened and 72 pF were put on VDDG; the other corners were run after it.
-The whole-circuit rows above were run with the six-stage predriver, before the
-eight-stage one now in `spice/pt_predrv.spice`.
-
-The drawn blocks pass their own configurations: `signoff run signoff/pt_switch.toml`
-and `signoff run signoff/pt_capbank.toml` both end in SIGNOFF PASS (zero DRC errors,
-an LVS match, their rows met on the extracted netlists at every corner, and their
-planted faults caught). The last complete sign-off of the whole circuit, on the first
-cut, gave 16.33 dBm at tt. The datasheet is `doc/datasheet.rst`, the review table
-`doc/design_review.rst` and the record of design failures `doc/failures.rst`.
+Output power at tt misses 16 dBm by 0.02 dB, and the switch's R_on at ss_hot, the
+duty step at ss_cold and the restart peaks at ff_cold also miss; `signoff/pending`
+gives each with its attempts. The whole `bash .ci/run` took 14.6 minutes on 8 cores
+and 105 minutes of CPU time. The datasheet is `doc/datasheet.rst` (its figures are
+still those of the first cut), the review table `doc/design_review.rst`, the record of
+design failures `doc/failures.rst` and the crossings `doc/crossings.rst`.
 
 ## Set-up
 
@@ -84,7 +99,8 @@ The project needs these tools on the machine:
 
 Other targets: `make design` prints the closed-form design, `make switch`, `make final`,
 `make capbank`, `make dutygen` and `make duty` run one bench at `CORNER` (default tt),
-`make corners` runs the trimmed whole circuit at every corner, and `make plots` redraws
+`make corners` runs the trimmed whole circuit at every corner, `make crossings` runs the
+block benches at the corners outside the locked set into `doc/crossings.rst`, and `make plots` redraws
 the datasheet plots from the run folders of a sign-off run (it also needs matplotlib).
 
 ## Pins
@@ -109,5 +125,6 @@ the datasheet plots from the run folders of a sign-off run (it also needs matplo
 | `benches/` | ngspice decks of the block benches, the duty bench and the stopped-clock and enable benches |
 | `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` trim bench, the duty sweep and the transient figures |
 | `signoff/` | the sign-off configurations (`pewtank`, `pt_switch`, `pt_capbank`), the locked limits and the list of open items |
+| `crossings/` | the configuration that adds the crossing corners to the whole one, for `make crossings` outside CI |
 | `tests/` | unit tests of the synthesis, the measurements, the trim and the bench scripts; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review table and the record of design failures |
