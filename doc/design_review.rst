@@ -169,19 +169,22 @@ circuit. Nothing in either review was simulated by the reviewers.
      - An open-loop ramp on the header's gate gives a VDDG edge of about 2 ns.
      - high
      - A Miller capacitor from VDDG to the header's gate, discharged at a constant
-       current, with a faster current through the header's dead band and a snap
-       once the ramp has ended.
+       current, with a faster current through the header's dead band, ended by a
+       replica of the header, and a snap once the ramp has ended. Stage 7 runs from
+       VDD, so G pulses at every height of the ramp.
      - Row ``vddg_rise`` at ff_cold and ss_cold.
    * - R18
      - With the clock stopped, VDDG stays up, so RUN returned at the first edge.
      - high
      - An active pull-down of VDDG while RUN is low, and RUN set again only once
-       LOW reports VDDG below about 0.65 V (tt).
+       LOW reports VDDG below about 0.65 V (tt). After RUN falls, pulses go on only
+       while EN is low.
      - ``stopclk_high`` and ``stopclk_low`` benches.
    * - R19
      - A duty bench that steps codes while VDDG rises reads the ramp, not the code.
      - high
-     - The duty bench holds code 0 for 45 ns with EN high.
+     - The duty bench holds code 0 for 60 ns with EN high, since VDDG reaches 99 %
+       only near 47 ns at 1.71 V.
      - Row ``duty_settled``: VDDG may move by at most 1 % of VDD over the 10 ns
        before the first reading. Later codes load the header and lower VDDG by its
        drop, which is not judged.
