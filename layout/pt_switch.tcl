@@ -101,6 +101,26 @@ rect metal3 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
 rect via2 [expr {$vss_left_outer + 0.1}] -0.3 [expr {$vss_left_inner - 0.1}] [expr {$top + 0.3}]
 rect metal2 $vss_right_inner -0.4 $vss_right_outer [expr {$top + 0.4}]
 
+# UPPER SOURCE METAL
+# Metal 4 and 5 double the straps and the left bus. Metal 5 stops 1 um short of
+# the right bus to keep its 1.6 um spacing from the coil bus.
+set m5_right [expr {$vss_right_outer - 1.0}]
+for {set j 0} {$j <= $rows} {incr j} {
+    set y [expr {$j * $ring_y}]
+    set low [expr {$j == 0 ? $y - 0.4 : $y - $strap_half}]
+    set high [expr {$j == $rows ? $y + 0.4 : $y + $strap_half}]
+    set low3 [expr {$high - $low > 2.9 ? $y - 1.45 : $low}]
+    set high3 [expr {$high - $low > 2.9 ? $y + 1.45 : $high}]
+    rect metal4 $vss_left_outer $low $vss_right_outer $high
+    rect metal5 $vss_left_outer $low $m5_right $high
+    rect via3 [expr {$vss_left_outer + 0.1}] [expr {$low3 + 0.1}] [expr {$vss_right_outer - 0.1}] [expr {$high3 - 0.1}]
+    rect via4 [expr {$vss_left_outer + 0.3}] [expr {$low + 0.3}] [expr {$m5_right - 0.3}] [expr {$high - 0.3}]
+}
+rect metal4 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
+rect metal5 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
+rect via3 [expr {$vss_left_outer + 0.1}] -0.3 [expr {$vss_left_inner - 0.1}] [expr {$top + 0.3}]
+rect via4 [expr {$vss_left_outer + 0.3}] -0.1 [expr {$vss_left_inner - 0.3}] [expr {$top + 0.1}]
+
 # DRAIN TAPS
 # Each drain strip is tapped every tap_pitch by a stacked contact up to a
 # metal 3 line over the strip.
