@@ -66,24 +66,36 @@ for {set r 0} {$r < $rows} {incr r} {
 rect metal1 $gate_left $pad_low $gate_right [expr {$top - $pad_low}]
 
 # SOURCE STRAPS
-# A strap on metal 2 and 3 runs along every guard ring, above and below each
+# A strap on metal 2 to 5 runs along every guard ring, above and below each
 # row, and picks up the ring and the ends of the source strips. Buses at both
 # sides join them, and the left one carries the pin. Metal 3 on the straps
-# stays under 3 um wide, so the drain lines may end 0.365 um from it.
+# stays under 3 um wide, so the drain lines may end 0.365 um from it. The outer
+# straps and the left bus are widened away from the drain on the other layers,
+# and the bus covers the gate spine, which it does not contact.
 set vss_left_outer -6.6
-set vss_left_inner -2.6
+set vss_left_inner -0.6
 set vss_right_inner [expr {$ring_x + 0.6}]
 set vss_right_outer [expr {$ring_x + 2.0}]
 set strap_half [expr {$strip_end + $source_run + 0.035}]
+set outer_strap 2.0              ;# extra width outside the end rings
+set m5_right [expr {$vss_right_outer - 1.0}]   ;# 1.6 um from the coil bus
+set bus_low [expr {-0.4 - $outer_strap}]
+set bus_high [expr {$top + 0.4 + $outer_strap}]
 for {set j 0} {$j <= $rows} {incr j} {
     set y [expr {$j * $ring_y}]
     set low [expr {$j == 0 ? $y - 0.4 : $y - $strap_half}]
     set high [expr {$j == $rows ? $y + 0.4 : $y + $strap_half}]
-    rect metal2 $vss_left_outer $low $vss_right_outer $high
     set low3 [expr {$high - $low > 2.9 ? $y - 1.45 : $low}]
     set high3 [expr {$high - $low > 2.9 ? $y + 1.45 : $high}]
+    if {$j == 0} {set low [expr {$low - $outer_strap}]}
+    if {$j == $rows} {set high [expr {$high + $outer_strap}]}
+    rect metal2 $vss_left_outer $low $vss_right_outer $high
     rect metal3 $vss_left_outer $low3 $vss_right_outer $high3
+    rect metal4 $vss_left_outer $low $vss_right_outer $high
+    rect metal5 $vss_left_outer $low $m5_right $high
     rect via2 [expr {$vss_left_outer + 0.1}] [expr {$low3 + 0.1}] [expr {$vss_right_outer - 0.1}] [expr {$high3 - 0.1}]
+    rect via3 [expr {$vss_left_outer + 0.1}] [expr {$low3 + 0.1}] [expr {$vss_right_outer - 0.1}] [expr {$high3 - 0.1}]
+    rect via4 [expr {$vss_left_outer + 0.3}] [expr {$low + 0.3}] [expr {$m5_right - 0.3}] [expr {$high - 0.3}]
     rect via1 0.4 [expr {$y - 0.13}] [expr {$ring_x - 0.4}] [expr {$y + 0.13}]
 }
 for {set r 0} {$r < $rows} {incr r} {
@@ -96,30 +108,14 @@ for {set r 0} {$r < $rows} {incr r} {
             [expr {$x + 0.13}] [expr {$base + $ring_y - $strip_end}]
     }
 }
-rect metal2 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
-rect metal3 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
-rect via2 [expr {$vss_left_outer + 0.1}] -0.3 [expr {$vss_left_inner - 0.1}] [expr {$top + 0.3}]
-rect metal2 $vss_right_inner -0.4 $vss_right_outer [expr {$top + 0.4}]
-
-# UPPER SOURCE METAL
-# Metal 4 and 5 double the straps and the left bus. Metal 5 stops 1 um short of
-# the right bus to keep its 1.6 um spacing from the coil bus.
-set m5_right [expr {$vss_right_outer - 1.0}]
-for {set j 0} {$j <= $rows} {incr j} {
-    set y [expr {$j * $ring_y}]
-    set low [expr {$j == 0 ? $y - 0.4 : $y - $strap_half}]
-    set high [expr {$j == $rows ? $y + 0.4 : $y + $strap_half}]
-    set low3 [expr {$high - $low > 2.9 ? $y - 1.45 : $low}]
-    set high3 [expr {$high - $low > 2.9 ? $y + 1.45 : $high}]
-    rect metal4 $vss_left_outer $low $vss_right_outer $high
-    rect metal5 $vss_left_outer $low $m5_right $high
-    rect via3 [expr {$vss_left_outer + 0.1}] [expr {$low3 + 0.1}] [expr {$vss_right_outer - 0.1}] [expr {$high3 - 0.1}]
-    rect via4 [expr {$vss_left_outer + 0.3}] [expr {$low + 0.3}] [expr {$m5_right - 0.3}] [expr {$high - 0.3}]
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer $vss_left_outer $bus_low $vss_left_inner $bus_high
 }
-rect metal4 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
-rect metal5 $vss_left_outer -0.4 $vss_left_inner [expr {$top + 0.4}]
-rect via3 [expr {$vss_left_outer + 0.1}] -0.3 [expr {$vss_left_inner - 0.1}] [expr {$top + 0.3}]
-rect via4 [expr {$vss_left_outer + 0.3}] -0.1 [expr {$vss_left_inner - 0.3}] [expr {$top + 0.1}]
+foreach via {via2 via3} {
+    rect $via [expr {$vss_left_outer + 0.1}] [expr {$bus_low + 0.1}] [expr {$vss_left_inner - 0.1}] [expr {$bus_high - 0.1}]
+}
+rect via4 [expr {$vss_left_outer + 0.3}] [expr {$bus_low + 0.3}] [expr {$vss_left_inner - 0.3}] [expr {$bus_high - 0.3}]
+rect metal2 $vss_right_inner -0.4 $vss_right_outer [expr {$top + 0.4}]
 
 # DRAIN TAPS
 # Each drain strip is tapped every tap_pitch by a stacked contact up to a
@@ -172,7 +168,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin G metal1 $gate_left [expr {$top / 2.0 - 0.5}] $gate_right [expr {$top / 2.0 + 0.5}]
-pin VSS metal2 $vss_left_outer [expr {$top / 2.0 - 0.5}] $vss_left_inner [expr {$top / 2.0 + 0.5}]
+pin VSS metal2 $vss_left_outer [expr {$top / 2.0 - 0.5}] [expr {$vss_left_outer + 4.0}] [expr {$top / 2.0 + 0.5}]
 pin SW metal5 $sw_left [expr {$top / 2.0 - 0.5}] $sw_right [expr {$top / 2.0 + 0.5}]
 
 gds write pt_switch.gds
