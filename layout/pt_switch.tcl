@@ -5,7 +5,8 @@ set finger_width 22.5
 set tap_pitch 1.2                ;# drain taps along each drain strip
 set source_run 1.0               ;# via run at each end of a source strip
 set drain_height 3.0             ;# drain strap across the middle of each row
-set sw_width 4.0                 ;# drain bus toward the coil
+set sw_width 4.0                 ;# coil pin
+set sw_bus_width 8.0             ;# drain bus toward the coil
 
 # GENERATOR GEOMETRY
 # Offsets from the lower left corner of the guard ring centreline, as drawn
@@ -139,10 +140,11 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # DRAIN STRAP
 # Metal 4 and 5 cross the middle of each row, take every metal 3 line, and run
-# over the right source bus to the bus for the coil.
+# over the right source bus to the bus for the coil. That bus is wider than
+# its pin, on the side away from the array.
 set drain_left [expr {[strip 1] - 0.4}]
 set sw_left [expr {$vss_right_outer + 0.6}]
-set sw_right [expr {$sw_left + $sw_width}]
+set sw_right [expr {$sw_left + $sw_bus_width}]
 for {set r 0} {$r < $rows} {incr r} {
     set middle [expr {$r * $ring_y + $ring_y / 2.0}]
     set low [expr {$middle - $drain_height / 2.0}]
@@ -169,7 +171,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin G metal1 $gate_left [expr {$top / 2.0 - 0.5}] $gate_right [expr {$top / 2.0 + 0.5}]
 pin VSS metal2 $vss_left_outer [expr {$top / 2.0 - 0.5}] [expr {$vss_left_outer + 4.0}] [expr {$top / 2.0 + 0.5}]
-pin SW metal5 $sw_left [expr {$top / 2.0 - 0.5}] $sw_right [expr {$top / 2.0 + 0.5}]
+pin SW metal5 $sw_left [expr {$top / 2.0 - 0.5}] [expr {$sw_left + $sw_width}] [expr {$top / 2.0 + 0.5}]
 
 gds write pt_switch.gds
 quit -noprompt
