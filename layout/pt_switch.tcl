@@ -71,10 +71,12 @@ rect metal1 $gate_left $pad_low $gate_right [expr {$top - $pad_low}]
 # row, and picks up the ring and the ends of the source strips. Buses at both
 # sides join them, and the left one carries the pin. Metal 3 on the straps
 # stays under 3 um wide, so the drain lines may end 0.365 um from it. The outer
-# straps and the left bus are widened away from the drain on the other layers,
-# and the bus covers the gate spine, which it does not contact.
+# straps reach 2 um past the end rings on every layer but metal 3. Only metal 4
+# and 5 of the left bus cover the gate spine, because metal 2 and 3 there added
+# about 6 fF to G.
 set vss_left_outer -6.6
-set vss_left_inner -0.6
+set vss_left_inner -2.6
+set upper_left_inner -0.6
 set vss_right_inner [expr {$ring_x + 0.6}]
 set vss_right_outer [expr {$ring_x + 2.0}]
 set strap_half [expr {$strip_end + $source_run + 0.035}]
@@ -109,13 +111,16 @@ for {set r 0} {$r < $rows} {incr r} {
             [expr {$x + 0.13}] [expr {$base + $ring_y - $strip_end}]
     }
 }
-foreach layer {metal2 metal3 metal4 metal5} {
+foreach layer {metal2 metal3} {
     rect $layer $vss_left_outer $bus_low $vss_left_inner $bus_high
+}
+foreach layer {metal4 metal5} {
+    rect $layer $vss_left_outer $bus_low $upper_left_inner $bus_high
 }
 foreach via {via2 via3} {
     rect $via [expr {$vss_left_outer + 0.1}] [expr {$bus_low + 0.1}] [expr {$vss_left_inner - 0.1}] [expr {$bus_high - 0.1}]
 }
-rect via4 [expr {$vss_left_outer + 0.3}] [expr {$bus_low + 0.3}] [expr {$vss_left_inner - 0.3}] [expr {$bus_high - 0.3}]
+rect via4 [expr {$vss_left_outer + 0.3}] [expr {$bus_low + 0.3}] [expr {$upper_left_inner - 0.3}] [expr {$bus_high - 0.3}]
 rect metal2 $vss_right_inner -0.4 $vss_right_outer [expr {$top + 0.4}]
 
 # DRAIN TAPS
@@ -170,7 +175,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin G metal1 $gate_left [expr {$top / 2.0 - 0.5}] $gate_right [expr {$top / 2.0 + 0.5}]
-pin VSS metal2 $vss_left_outer [expr {$top / 2.0 - 0.5}] [expr {$vss_left_outer + 4.0}] [expr {$top / 2.0 + 0.5}]
+pin VSS metal2 $vss_left_outer [expr {$top / 2.0 - 0.5}] $vss_left_inner [expr {$top / 2.0 + 0.5}]
 pin SW metal5 $sw_left [expr {$top / 2.0 - 0.5}] [expr {$sw_left + $sw_width}] [expr {$top / 2.0 + 0.5}]
 
 gds write pt_switch.gds

@@ -15,7 +15,7 @@ Cwire_low LOW VSS 5f
 * Extraction gives capacitance only, so the drawn switch's strap resistance is
 * estimated from its geometry at the typical sheet and via resistances and kept here.
 Rstrap_drain SW_DRAIN SW 0.123     ; drain taps, metal 3 lines, metal 4/5 straps and the 8 um coil bus to the SW pin
-Rstrap_source VSS_SOURCE VSS 0.063 ; source strips, end vias, metal 2 to 5 straps and the left bus to the VSS pin
+Rstrap_source VSS_SOURCE VSS 0.066 ; source strips, end vias, metal 2 to 5 straps and the left bus to the VSS pin
 
 * BANK FEED
 * The drawn bank is fed at the middle of its row. These lump the bus, strap and plate
