@@ -163,7 +163,7 @@ circuit. Nothing in either review was simulated by the reviewers.
      - Capacitance-only extraction leaves out the switch's strap resistance.
      - medium
      - The straps are estimated from the drawn geometry and kept as resistors in
-       ``pewtank_core`` (0.14 ohm in the drain, 0.14 ohm in the source, typical).
+       ``pewtank_core`` (0.123 ohm in the drain, 0.066 ohm in the source, typical).
      - ``pout_typical`` on the extracted switch with those resistors.
    * - R17
      - An open-loop ramp on the header's gate gives a VDDG edge of about 2 ns.

@@ -37,6 +37,16 @@ Driver and switch
   about a quarter, and the switch is 1.62 mm (2 rows of 36 fingers). C_ds is now
   0.824 to 0.842 pF extracted, and R_on rose to 2.39 ohm at tt and 3.39 ohm at
   ss_hot.
+- **The switch's straps cost output power.** With 0.14 ohm estimated on each side,
+  a whole-circuit run at tt at the trimmed codes gave 15.98 dBm, and 16.05 dBm with
+  the source side at 0.07 ohm. The source straps along the guard rings and the left
+  bus now carry metal 2 to 5, and the coil bus is 8 um wide. A one-dimensional ladder
+  over the drawn geometry at the kit's typical sheet and via resistances gives
+  0.066 ohm in the source and 0.123 ohm in the drain (it gave 0.127 and 0.136 ohm on
+  the earlier drawing). C_ds rose by 5.1 fF to 0.847 pF at ss_hot (``switch`` bench,
+  extracted), 3 fF under the budget. Source pick-ups along the strips on metal 2 were
+  tried first and gave 0.880 to 0.899 pF, because the lines sit between the drain's
+  metal 3 lines for the whole finger.
 - **R_on of 2.5 ohm at ss_hot is out of reach at the C_ds budget.** Three attempts,
   each judged with the ``switch`` bench on the extracted netlist at ss_hot: the
   generator's metal on every strip gave 1.004 pF and 3.04 ohm at 1.80 mm, 0.855 pF
