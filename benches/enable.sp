@@ -8,7 +8,7 @@ pewtank enable bench: EN falls mid-burst and rises again 30 ns later
 * follow the temperature.
 .param duty_cold=6
 .param duty_hot=15
-.param cap_cold=7
+.param cap_cold=6
 .param cap_hot=2
 .param en_fall={(floor(settle/period+0.5)+12)*period}
 .param en_low=30n

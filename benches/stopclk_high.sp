@@ -8,7 +8,7 @@ pewtank stopped clock bench: CLK held high for 10 ns mid-burst, then resumed
 * follow the temperature.
 .param duty_cold=6
 .param duty_hot=15
-.param cap_cold=7
+.param cap_cold=6
 .param cap_hot=2
 .param before={floor(settle/period+0.5)+12}
 .param stop_at={before*period}
