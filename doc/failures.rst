@@ -272,7 +272,9 @@ Duty generator and soft start
   1.89 V with duty code 3 the steady peak is 5.67 V, and the restarts reach 5.68 V
   (``enable``), 5.81 V (``stopclk_low``) and 5.99 V (``stopclk_high``). Three
   attempts at the ramp current (6, 7 and 8 units) left the clock-high restart 0.22 to
-  0.32 V above the steady peak.
+  0.32 V above the steady peak. With the codes that the trim now picks at ff_cold
+  (duty 6, cap 6) the steady peak is 4.82 V and the restarts reach 4.96, 5.14 and
+  5.36 V (clean-clone sign-off run, schematic). Not fixed yet.
 - **Tried and dropped in the soft start.** A switched-capacitor ramp reference whose
   NMOS dump switch did not pass charge near 0.9 V, which inverted the corner spread.
   A higher snap threshold, which fired mid-ramp and gave 7.07 V at ff_cold. A doubled
