@@ -4,12 +4,6 @@ pewtank stopped clock bench: CLK held high for 10 ns mid-burst, then resumed
 
 .param period=416.6667p
 .param settle=55n
-* Codes of each corner's trim: the bench runs at ff_cold and ss_hot, so the codes
-* follow the temperature.
-.param duty_cold=6
-.param duty_hot=15
-.param cap_cold=6
-.param cap_hot=2
 .param before={floor(settle/period+0.5)+12}
 .param stop_at={before*period}
 .param hold=10n
@@ -37,20 +31,7 @@ Ven en_src 0 pwl(0 0 100p {vdd})
 Ren en_src en 1k
 
 * CODES
-Bduty0 duty0_src 0 v = temper > 20 ? {vdd*(floor(duty_hot)-2*floor(duty_hot/2))} : {vdd*(floor(duty_cold)-2*floor(duty_cold/2))}
-Bduty1 duty1_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/2)-2*floor(duty_hot/4))} : {vdd*(floor(duty_cold/2)-2*floor(duty_cold/4))}
-Bduty2 duty2_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/4)-2*floor(duty_hot/8))} : {vdd*(floor(duty_cold/4)-2*floor(duty_cold/8))}
-Bduty3 duty3_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/8)-2*floor(duty_hot/16))} : {vdd*(floor(duty_cold/8)-2*floor(duty_cold/16))}
-Rduty0 duty0_src duty0 1k
-Rduty1 duty1_src duty1 1k
-Rduty2 duty2_src duty2 1k
-Rduty3 duty3_src duty3 1k
-Bctrim0 ctrim0_src 0 v = temper > 20 ? {vdd*(floor(cap_hot)-2*floor(cap_hot/2))} : {vdd*(floor(cap_cold)-2*floor(cap_cold/2))}
-Bctrim1 ctrim1_src 0 v = temper > 20 ? {vdd*(floor(cap_hot/2)-2*floor(cap_hot/4))} : {vdd*(floor(cap_cold/2)-2*floor(cap_cold/4))}
-Bctrim2 ctrim2_src 0 v = temper > 20 ? {vdd*(floor(cap_hot/4)-2*floor(cap_hot/8))} : {vdd*(floor(cap_cold/4)-2*floor(cap_cold/8))}
-Rctrim0 ctrim0_src ctrim0 1k
-Rctrim1 ctrim1_src ctrim1 1k
-Rctrim2 ctrim2_src ctrim2 1k
+.include benches/trimmed_codes.inc
 
 Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtank
 Rload rfout 0 50
