@@ -260,8 +260,9 @@ class Trim:
     efficiency floor has lost its pulses, and its peak is only a start-up peak, so it
     counts as below the bracket and is never chosen.
     While runs are left, the cap codes next to the chosen one are tried at the
-    bracketed duty, and a cap code that takes more power there is kept and tried one
-    duty code higher. The chosen codes are then run at the corner's own supply.
+    bracketed duty, one duty code lower where they break the peak, and a cap code that
+    takes more power there is kept and tried one duty code higher. The chosen codes
+    are then run at the corner's own supply.
     """
 
     def __init__(self, run, own, budget=TRIM_RUNS, bench=None):
@@ -361,8 +362,8 @@ class Trim:
 
     def sides(self, cap):
         """The two neighbouring cap codes, the side whose cap-code run has the better merit first."""
-        trio = {r.cap_code: r for (duty, _, supply), r in self.results.items()
-                if duty == FIRST_DUTY and supply == PEAK_SUPPLY and r.cap_code in CAP_TRIO}
+        keys = {cap: (FIRST_DUTY, cap, PEAK_SUPPLY) for cap in CAP_TRIO}
+        trio = {cap: self.results[key] for cap, key in keys.items() if key in self.results}
         def score(other):
             nearest = [c for c in trio if (c - cap) * (other - cap) > 0]
             if not nearest:
