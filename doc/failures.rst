@@ -126,6 +126,15 @@ Whole circuit
   4, with the peak at 1.80 V falling from 4.31 to 3.84 V, so the bank moves the peak
   as much as the power. The trim now brackets the duty code with the bank at its
   midpoint and chooses the cap code at that duty among codes that keep the peak.
+- **Two intermediate trims chose badly.** Bracketing the duty code with the bank at
+  its midpoint failed at ss_hot, where cap code 4 is detuned (30.8 % drain
+  efficiency at duty code 8), so every run fell below the efficiency floor and the
+  trim kept 12.33 dBm. Crediting a lower peak by the square of the peak then chose cap
+  code 6 at tt and 15.58 dBm, because along the duty code power grew only about 0.4 dB
+  for each dB of peak. The trim now picks the cap code at duty code 8 with that 0.4
+  and tries the neighbouring codes after the bracket. The first runs with 55 ns to
+  settle also stopped, because the measured window ended on the run's last time
+  point, and the run now ends 20 ps later.
 - **The duty at G follows the supply.** In the ``pa`` bench at tt the trimmed duty
   code 3 gave 0.396 at G at 1.80 V and 0.458 at 1.89 V, so the peak row at 1.89 V
   forces a low code and costs output power at the corner's own supply. The
