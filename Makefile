@@ -5,6 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = switch final capbank dutygen duty
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
+NETLISTS = $(LAYOUTS:.gds=.spice)
 
 .PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots clean
 
@@ -17,11 +18,17 @@ design:
 
 # LAYOUT
 # Each drawn block is one Magic script run in batch mode; it writes its GDS into build/layout.
-layout: $(LAYOUTS)
+# The whole circuit simulates each drawn block from its own flat extraction, whose parallel
+# fingers are merged into one device, next to the GDS.
+layout: $(LAYOUTS) $(NETLISTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	test -s $@
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract_$*.log 2>&1 || (tail -20 extract_$*.log; exit 1)
 	test -s $@
 
 # the datasheet's layout plots, drawn from the built GDS

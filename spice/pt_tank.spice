@@ -19,10 +19,10 @@ Xcdc13 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcdc14 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcdc15 X RFOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* C_P, 1.7 pF: the closed form's C_P + C (7.70 pF) less the bank's 5.8 pF midpoint
-* and about 0.2 pF of wiring at X and RFOUT
-Xcp0 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-Xcp1 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+* C_P, 0.93 pF: the closed form's C_P + C (7.70 pF) less the extracted bank's 6.25 pF
+* midpoint, and about 0.5 pF of wiring and switch capacitance at X and RFOUT
+Xcp0 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+Xcp1 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
 
 Xlp RFOUT VSS pt_coil l=0.663n       ; L_P of the closed form, Q_P = 5 at R = 50 ohm
 
