@@ -32,6 +32,16 @@ ext2spice cthresh 0
 ext2spice merge none
 ext2spice -o ${cell}_flat.spice
 
+# Magic writes large areas with a scale suffix (as=2.07751k).
+proc number {value} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    set suffix [string tolower [string index $value end]]
+    if {[dict exists $scale $suffix]} {
+        return [expr {[string range $value 0 end-1] * [dict get $scale $suffix]}]
+    }
+    return $value
+}
+
 # NETLIST
 # Magic gives the flattened cell no ports, so the schematic's port list heads the body. Devices
 # with the same terminals and size are merged here rather than by Magic, whose merge keeps the
@@ -55,7 +65,7 @@ while {[gets $flat line] >= 0} {
     foreach word [lrange $rest 1 end] {
         lassign [split $word =] name value
         if {[dict exists $areas $name]} {
-            dict set areas $name $value
+            dict set areas $name [number $value]
         } else {
             lappend sizes $word
         }

@@ -3,15 +3,14 @@
 * HEADER
 * 3 mm, because the header's drop during a G rising edge sets most of the edge
 * time left above an ideal rail at ss_hot. Instances stay below 255 um so ngspice
-* bins them like the final stages.
-XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=32 ad=36.25 as=38.52 pd=266 ps=281.6 m=12 mult=12
+* bins them like the final stages. Forty fingers of 6.25 um keep them on the grid.
+XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=40 ad=36.25 as=38.06 pd=261.6 ps=274.7 m=12 mult=12
 
 * RAMP
 * HG is pulled down by a constant current through the Miller capacitor from VDDG, so
 * VDDG rises at I/C whatever the header's threshold and load. The same loop pulls HG up
 * at a larger current when RUN falls, against the pull-down below.
-XRAMP_C1 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  ; 2 pF each, with the header's C_gd about 5 pF
-XRAMP_C2 VDDG HG sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRAMP_C VDDG HG sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=4 mult=4  ; 4 pF in four units, with the header's C_gd about 5 pF
 XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
 XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -93,13 +92,6 @@ XCGM VSS VDDG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 p
 * VDD DAMPING
 * The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
 * resonance's impedance keeps its Q near 2, and is too slow to help a G edge.
-XDAMP_R VDD DAMP sky130_fd_pr__res_generic_po w=20 l=1.25  ; 3.0 ohm
+XDAMP_R VDD DAMP sky130_fd_pr__res_generic_po w=26.5 l=1.65  ; 3.0 ohm, at the generator's shortest length
 XCD DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40  ; 40 units, 72 pF
-
-* WIRE ESTIMATES
-CWIRE_B B VSS 50f
-* strap from the final stage along the switch gate fingers
-CWIRE_G G VSS 150f
-CWIRE_VDDG VDDG VSS 100f
-CWIRE_HG HG VSS 30f
 .ends
