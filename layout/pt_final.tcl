@@ -129,13 +129,15 @@ rect metal4 $vdd_left 0 $vdd_right 300
 
 # DRIVER ROWS
 # One multi-finger device a row, fingers vertical. Gate bars run west to
-# the gate rail. Sources take via 1 in the lower half of each finger and
-# drains in the upper half, each onto its own metal 2 band. The guard ring
+# the gate rail. Sources have metal 1 and via 1 only in the lower half of
+# each finger and drains only in the upper half, each onto its own metal 2
+# band. The generator's metal 1 along every finger put G beside VDDG and VSS
+# for the whole finger and gave about 230 fF from G to VDDG. The guard ring
 # is tied to the source band at its west side.
 proc driver {type x y w nf gate_rail drain source} {
     global vss_x vdd_left
     lassign [ring $type $w 0.15 $nf] width height pitch
-    device [model $type] $x $y w $w l 0.15 nf $nf
+    device [model $type] $x $y w $w l 0.15 nf $nf viasrc 0 viadrn 0
     set right [expr {$x + $width}]
     set low [expr {($height - $w) / 2.0}]
     set source_low [expr {$y + $low + 0.2}]
@@ -151,9 +153,9 @@ proc driver {type x y w nf gate_rail drain source} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x + 0.57 + $pitch * $k}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$xs - 0.13}] [expr {$source_low + 0.05}] [expr {$xs + 0.13}] [expr {$source_high - 0.05}]
+            finger_tap $xs $source_low $source_high
         } else {
-            rect via1 [expr {$xs - 0.13}] [expr {$drain_low + 0.05}] [expr {$xs + 0.13}] [expr {$drain_high - 0.05}]
+            finger_tap $xs $drain_low $drain_high
         }
     }
     ring_tap $x [expr {($source_low + $source_high) / 2.0}]
@@ -183,6 +185,12 @@ proc driver {type x y w nf gate_rail drain source} {
         }
     }
     return [expr {$y + $height}]
+}
+
+proc finger_tap {x low high} {
+    rect metal1 [expr {$x - 0.145}] $low [expr {$x + 0.145}] $high
+    rect mcon [expr {$x - 0.085}] [expr {$low + 0.06}] [expr {$x + 0.085}] [expr {$high - 0.06}]
+    rect via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$high - 0.05}]
 }
 
 # metal 2 band up to the VDDG sheet on metal 5
@@ -238,7 +246,7 @@ lassign [ring p 6.25 0.15 40] header_width header_height
 for {set j 0} {$j < 4} {incr j} {
     set y [expr {128.0 + $j * $header_height}]
     for {set k 1} {$k < 3} {incr k} {
-        device sky130_fd_pr__pfet_01v8 [expr {$header_x + $k * $header_width}] $y w 6.25 l 0.15 nf 40
+        device sky130_fd_pr__pfet_01v8 [expr {$header_x + $k * $header_width}] $y w 6.25 l 0.15 nf 40 viasrc 0 viadrn 0
     }
     driver p $header_x $y 6.25 40 $hg_rail vddg VDD
     set right [expr {$header_x + 3 * $header_width}]
@@ -252,9 +260,9 @@ for {set j 0} {$j < 4} {incr j} {
         for {set k 0} {$k <= 40} {incr k} {
             set xs [expr {$x + 0.57 + 0.48 * $k}]
             if {$k % 2 == 0} {
-                rect via1 [expr {$xs - 0.13}] [expr {$low + 0.25}] [expr {$xs + 0.13}] [expr {$middle - 0.3}]
+                finger_tap $xs [expr {$low + 0.2}] [expr {$middle - 0.25}]
             } else {
-                rect via1 [expr {$xs - 0.13}] [expr {$middle + 0.3}] [expr {$xs + 0.13}] [expr {$y + $header_height - 1.08}]
+                finger_tap $xs [expr {$middle + 0.25}] [expr {$y + $header_height - 1.03}]
             }
         }
     }
