@@ -204,13 +204,14 @@ proc stack_vddg {x1 y1 x2 y2} {
 }
 
 # STAGES 7 AND 8 AND CLAMP
-# Stacked in one column with G on the east side. Rows of the same well share
-# their guard rings.
+# Stacked in one column with G on the east side. Rows of the same well and
+# finger count share their guard rings. The clamp keeps 1 um apart, because
+# a ring shared with N8 put the two rows' ring contacts too close.
 set y 168.0
 set y [expr {[driver n $column_x $y 5 4 $hold_rail $g_rail VSS] + 1.0}]
 set g_low 168.0
 set b_low [expr {$y + 0.2}]
-foreach name {N8_1 N8_2} {
+for {set k 0} {$k < 2} {incr k} {
     set y [driver n $column_x $y 7.5 26 $b_rail $g_rail VSS]
 }
 set y [expr {$y + 1.5}]
@@ -222,7 +223,7 @@ set y [expr {$y + 1.5}]
 set n7_low $y
 set y [driver n $column_x $y 7.5 32 $q_rail $b_rail VSS]
 set y [expr {$y + 1.5}]
-foreach name {P7_1 P7_2} {
+for {set k 0} {$k < 2} {incr k} {
     set y [driver p $column_x $y 7.5 30 $q_rail $b_rail VDD]
 }
 set column_top $y
@@ -243,34 +244,30 @@ rect metal4 $g_left $g_low $g_right $g_high
 # metal 4 to VDD, drains up to the VDDG sheet, and the gates west to HG.
 set header_x 278.0
 lassign [ring p 6.25 0.15 40] header_width header_height
+set right [expr {$header_x + 3 * $header_width}]
+set start [expr {$header_x + $header_width - 0.3}]
 for {set j 0} {$j < 4} {incr j} {
     set y [expr {128.0 + $j * $header_height}]
-    for {set k 1} {$k < 3} {incr k} {
-        device sky130_fd_pr__pfet_01v8 [expr {$header_x + $k * $header_width}] $y w 6.25 l 0.15 nf 40 viasrc 0 viadrn 0
-    }
+    set source_low [expr {$y + 1.03}]
+    set source_high [expr {$y + $header_height / 2.0 - 0.25}]
+    set drain_low [expr {$y + $header_height / 2.0 + 0.25}]
+    set drain_high [expr {$y + $header_height - 1.03}]
     driver p $header_x $y 6.25 40 $hg_rail vddg VDD
-    set right [expr {$header_x + 3 * $header_width}]
-    set low [expr {$y + 0.83}]
-    set middle [expr {$y + $header_height / 2.0}]
     foreach bar [list [expr {$y + 0.51}] [expr {$y + $header_height - 0.51}]] {
         rect metal1 $header_x [expr {$bar - 0.115}] [expr {$right - 0.5}] [expr {$bar + 0.115}]
     }
     for {set d 1} {$d < 3} {incr d} {
         set x [expr {$header_x + $d * $header_width}]
+        device sky130_fd_pr__pfet_01v8 $x $y w 6.25 l 0.15 nf 40 viasrc 0 viadrn 0
         for {set k 0} {$k <= 40} {incr k} {
             set xs [expr {$x + 0.57 + 0.48 * $k}]
             if {$k % 2 == 0} {
-                finger_tap $xs [expr {$low + 0.2}] [expr {$middle - 0.25}]
+                finger_tap $xs $source_low $source_high
             } else {
-                finger_tap $xs [expr {$middle + 0.25}] [expr {$y + $header_height - 1.03}]
+                finger_tap $xs $drain_low $drain_high
             }
         }
     }
-    set source_low [expr {$low + 0.2}]
-    set source_high [expr {$middle - 0.25}]
-    set drain_low [expr {$middle + 0.25}]
-    set drain_high [expr {$y + $header_height - 1.03}]
-    set start [expr {$header_x + $header_width - 0.3}]
     rect metal2 $start $source_low [expr {$right - 0.3}] $source_high
     rect via2 $start [expr {$source_low + 0.1}] [expr {$right - 0.4}] [expr {$source_high - 0.1}]
     rect metal3 $start $source_low [expr {$right - 0.3}] $source_high
