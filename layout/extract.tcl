@@ -46,14 +46,25 @@ proc number {value} {
 # Magic gives the flattened cell no ports, so the schematic's port list heads the body. Devices
 # with the same terminals and size are merged here rather than by Magic, whose merge keeps the
 # first finger's junction areas: a merged device takes the mean areas, and mult as well as m, so
-# the kit scales its mismatch as for that many fingers.
+# the kit scales its mismatch as for that many fingers. MIM units of one size between the same
+# plates are merged likewise, with mf for their mismatch.
 set order {}
+set plates {}
 set flat [open ${cell}_flat.spice]
 set out [open $cell.spice w]
 puts $out "* $cell, extracted by layout/extract.tcl (generated, parallel devices merged)"
 puts $out ".subckt $cell $ports"
 while {[gets $flat line] >= 0} {
     if {[regexp -nocase {^\.(subckt|ends)} $line] || [regexp {^\*} $line] || $line eq ""} {
+        continue
+    }
+    if {[regexp {^X\S* (\S+) (\S+) (sky130_fd_pr__cap_mim\S*) (.*)$} $line -> top bottom model sizes]} {
+        set key [list $top $bottom $model [lsort $sizes]]
+        if {![info exists units($key)]} {
+            lappend plates $key
+            set units($key) 0
+        }
+        incr units($key)
         continue
     }
     if {![regexp {^X\S* (\S+) (\S+) (\S+) (\S+) (\S+ ad=.*)$} $line -> drain gate source body rest]} {
@@ -102,6 +113,17 @@ foreach key $order {
     append line " [join $sizes]"
     if {$n > 1} {
         append line " m=$n mult=$n"
+    }
+    puts $out $line
+    incr index
+}
+set index 0
+foreach key $plates {
+    lassign $key top bottom model sizes
+    set n $units($key)
+    set line "XC$index $top $bottom $model [join $sizes]"
+    if {$n > 1} {
+        append line " m=$n mf=$n"
     }
     puts $out $line
     incr index
