@@ -295,6 +295,10 @@ rect metal2 $hold_left 91.6 $hold_right 174.4
 
 # VDDG SHEET
 rect metal5 -3.2 $vddg_bottom 299.5 $array_top
+
+# named for the benches' probes, not a port
+box 0um [format %.3fum $vddg_bottom] 2um [format %.3fum [expr {$vddg_bottom + 2.0}]]
+label VDDG c metal5
 rect metal5 257.0 89.5 376.0 165.0
 
 # SMALL DEVICES
