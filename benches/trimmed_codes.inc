@@ -1,10 +1,10 @@
 * TRIMMED CODES
 * Codes of each corner's trim: the bench runs at ff_cold and ss_hot, so the codes
 * follow the temperature.
-.param duty_cold=6
+.param duty_cold=5
 .param duty_hot=15
-.param cap_cold=6
-.param cap_hot=2
+.param cap_cold=7
+.param cap_hot=3
 
 Bduty0 duty0_src 0 v = temper > 20 ? {vdd*(floor(duty_hot)-2*floor(duty_hot/2))} : {vdd*(floor(duty_cold)-2*floor(duty_cold/2))}
 Bduty1 duty1_src 0 v = temper > 20 ? {vdd*(floor(duty_hot/2)-2*floor(duty_hot/4))} : {vdd*(floor(duty_cold/2)-2*floor(duty_cold/4))}

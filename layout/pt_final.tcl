@@ -382,7 +382,7 @@ foreach {w l nf drain gate source} {
     6 1 8 FAST_TAIL REF VSS
     8 0.15 1 HG RUN FAST_MID
     8 0.15 1 FAST_MID DET_B FAST_TAIL
-    0.42 4 1 DET REF VSS
+    0.84 4 1 DET REF VSS
     0.42 0.15 1 DET_B DET VSS
     2 1 1 PBIAS REF VSS
     0.42 0.15 1 END HG VSS
@@ -439,7 +439,7 @@ foreach net {REF VSS} strap [list [expr {$x + 2.0}] [expr {$x + 11.6}]] {
 # P row
 set x $row_start
 foreach {w l nf drain gate source} {
-    1 0.15 1 DET HG VDD
+    5 0.15 2 DET HG VDD
     0.84 0.15 1 DET_B DET VDD
     4 1 1 PBIAS PBIAS VDD
     4 1 12 UP_TAIL PBIAS VDD

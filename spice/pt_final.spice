@@ -22,11 +22,14 @@ XDN_SW HG RUN DN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * header's dead band, so the ramp starts within about 3 ns of RUN. A replica of the
 * header ends it, not LOW, because LOW's threshold lets VDDG step to about 1 V first
 * and that step rings the feed resonance.
+* DET carries about 35 fF of drawn wiring. With the replica at 1/3000 it rose too late, the
+* fast start ran on and VDDG's rise at ff_cold fell from 17 to 10 ns, so the replica is ten
+* times larger and trips at a lower header current.
 XFAST_SRC FAST_TAIL REF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=10.44 pd=58.6 ps=78.1
 XFAST_SW1 HG RUN FAST_MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFAST_SW2 FAST_MID DET_B FAST_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDET_P DET HG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; header replica, 1/3000
-XDET_N DET REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 3 uA, 9 mA in the header
+XDET_P DET HG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  ; header replica, 1/300
+XDET_N DET REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; about 5 uA, trips near 1.6 mA in the header
 XDETB_P DET_B DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDETB_N DET_B DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB_N PBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
