@@ -401,9 +401,9 @@ foreach {w l nf drain gate source} {
 
 # the sense device is the only low-threshold one
 set y $base(n)
-lassign [ring n 2 0.5 1] width height
+lassign [ring n 8 0.5 1] width height
 box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt device[incr count] w 2 l 0.5
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt device[incr count] w 8 l 0.5
 foreach bar [list [expr {$y + 0.51}] [expr {$y + $height - 0.51}]] {
     rect metal1 [expr {$x - 0.7}] [expr {$bar - 0.115}] [expr {$x + $width - 0.5}] [expr {$bar + 0.115}]
 }
@@ -449,7 +449,7 @@ foreach {w l nf drain gate source} {
     8 0.15 1 HG RUN UP_TAIL
     0.42 0.5 1 END HG VDD
     8 0.15 1 RUN_B RUN VDD
-    0.42 4 1 SENSE VSS VDD
+    0.42 1 1 SENSE VSS VDD
     0.84 0.15 1 SENSE_B SENSE VDD
     0.84 0.15 1 LOW SENSE_B VDD
     1.68 0.15 1 HOLD_MID RUN VDD
