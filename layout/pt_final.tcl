@@ -449,7 +449,7 @@ foreach {w l nf drain gate source} {
     8 0.15 1 HG RUN UP_TAIL
     0.42 0.5 1 END HG VDD
     8 0.15 1 RUN_B RUN VDD
-    0.42 1 1 SENSE VSS VDD
+    1 0.5 1 SENSE VSS VDD
     0.84 0.15 1 SENSE_B SENSE VDD
     0.84 0.15 1 LOW SENSE_B VDD
     1.68 0.15 1 HOLD_MID RUN VDD

@@ -51,11 +51,11 @@ XSNAP_SW2 SNAP_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 
 XRUNB_P RUN_B RUN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRUNB_N RUN_B RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPULL VDDG RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.07 pd=183.3 ps=190.3  ; outruns the ramp-down with no load
-* SENSE carries about 65 fF of drawn wiring, so its pair runs at four times the first
-* cut's current; at the first cut's current LOW came about 30 ns late after a stopped
-* clock and the restart missed its recovery.
+* SENSE carries about 65 fF of drawn wiring, so its pair runs at many times the first
+* cut's current, the pull-up relatively stronger; at the first cut's current LOW came about
+* 30 ns late after a stopped clock and the restart missed its recovery.
 XSENSE_N SENSE VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; low threshold, so LOW rises near 0.65 V at tt
-XSENSE_P SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSENSE_P SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSENSEB_P SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSENSEB_N SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLOW_P LOW SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
