@@ -164,7 +164,8 @@ circuit. Nothing in either review was simulated by the reviewers.
      - medium
      - The straps are estimated from the drawn geometry and kept as resistors in
        ``pewtank_core`` (0.123 ohm in the drain, 0.066 ohm in the source, typical).
-     - ``pout_typical`` on the extracted switch with those resistors.
+     - ``pout_typical`` on the extracted switch, bank and final stages, with those
+       resistors and the bank's feed resistances (0.012 ohm in X, 0.020 ohm in VSS).
    * - R17
      - An open-loop ramp on the header's gate gives a VDDG edge of about 2 ns.
      - high

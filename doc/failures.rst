@@ -61,8 +61,13 @@ Driver and switch
   now have 25 um fingers (476 devices): a bench corner takes 1 min 46 s and 0.81 GB,
   and ``signoff run signoff/pt_capbank.toml -j 2`` took 8 minutes. In a schematic
   sweep, finger widths from 5 to 100 um left the lowest Q at 20.6 to 20.8. In the
-  whole circuit the extracted bank still triples a run (23.1 against 7.8 s for
-  10 ns at tt), so the whole circuit simulates the bank's schematic.
+  whole circuit Magic's netlist still tripled a run (23.1 against 7.8 s for 10 ns at
+  tt). The whole circuit now simulates each drawn block from ``layout/extract.tcl``, a
+  flat Magic extraction in which fingers and MIM units between the same nets are
+  merged into one device with the mean junction areas and the kit's mismatch scaling.
+  The ``capbank`` bench at tt gives the same figures to five digits from it as from
+  the signoff extraction, and a whole-circuit run at tt with the extracted switch and
+  bank takes 29 s of CPU time against 40 s before with the bank's schematic.
 - **Wider fingers would have hidden resistance in the stripes.** With metal 1 on 40 %
   of each source and drain stripe, the rest of the stripe ran on local interconnect,
   about 11 % of the on-resistance at 5 um fingers and unseen by a capacitance-only
@@ -98,6 +103,14 @@ Trim and tuning
 Whole circuit
 -------------
 
+- **The extracted bank moved the tuning by 0.77 pF.** The drawn bank's wiring raised
+  its code 0 from 3.34 to 4.32 pF and its midpoint from 5.48 to 6.25 pF at tt
+  (``capbank`` bench, schematic against extracted). At duty code 14 at tt the best
+  output power moved from cap code 5 to code 3. C_P is now 0.93 pF instead of 1.7 pF,
+  which put the best power back at cap code 5 (16.17 dBm, whole-circuit runs at the
+  fixed codes). The trim then chose cap codes 3 at the ss corners, 6 at tt and 7 at
+  ff_cold, one code above the schematic bank's choices, because its merit credits the
+  lower peak of a higher cap code while the duty code is already at its top.
 - **The trim's peak scaled with the supply underestimated the 1.89 V peak.** At tt
   the codes chosen for 4.90 V scaled from 1.80 V gave 5.06 V when simulated at
   1.89 V, and at ss_cold 4.61 V scaled from 1.71 V gave 5.20 V, because the duty at
@@ -310,3 +323,90 @@ Duty generator and soft start
   and a 60 um resistor (0.0559, run at ss_cold only), and a 2.5 um stage-1 NMOS in the
   predriver (0.058, which lifted the lowest duty at ss_hot to 0.309).
 
+
+Drawn final stages
+------------------
+
+- **The generator's metal 1 put G beside VDDG and VSS.** The kit generator runs metal 1
+  along every finger, so the first drawing of stages 7 and 8 gave G 361 fF of wiring
+  and a 40.5 ps rise at ss_hot. Metal 1 and its vias now sit only in each finger's own
+  net band, which took G to 201 fF and the rise to 38.8 ps (fall 36.1 ps, ``final``
+  bench, ``signoff run signoff/pt_final.toml``, extracted). The stages were not
+  resized.
+- **The fast start ran on with the drawn detector.** The header replica's node DET
+  carries about 35 fF of drawn wiring, 12 fF of it to DET_B, against about 2 fF in
+  the schematic. With a 1/3000 replica and a 3 uA sink it rose late, the fast start
+  kept pulling HG, and VDDG's 10 to 90 % rise fell to 9.7 ns at ff_cold and 16.7 ns at
+  ss_cold (``pa``, extracted final stages, trimmed codes). Whole-circuit runs on the
+  schematic with 35 fF added on DET gave 11.0 ns at ff_cold, which located it. A
+  replica of 1/300 with a 5 uA sink, tripping near 1.6 mA of header current, gives
+  16.8 ns at ff_cold and 28.7 ns at ss_cold (``pa``, extracted).
+- **Sizes the generators refuse.** The MIM generator stops at 30 um, so the two
+  31.6 um ramp units became four of 22.35 um (4 pF as before). Header fingers of
+  7.8125 um are off the 5 nm grid, so the header is 40 fingers of 6.25 um a device.
+  The poly generator clamps the length to 1.65 um, so the damping resistor is 26.5 um
+  wide to keep 3.0 ohm.
+- **Magic writes large areas with a scale suffix.** ``as=2.07751k`` stopped the
+  merging in ``layout/extract.tcl``, which now reads the suffixes.
+- **LOW followed VDDG late after a stopped clock.** SENSE carries about 65 fF of drawn
+  wiring, 26 fF of it to SENSE_B, against a few fF in the schematic, and its 0.42/4 um
+  pull-up left LOW about 30 ns late. The restart then missed its recovery entirely
+  (-93 dB at ss_hot, -13 dB at ff_cold, ``stopclk_low`` at 1.89 V, extracted final
+  stages). Three attempts:
+
+  - the sense pair at four times the current (LVT 8/0.5 um, pull-up 0.42/1 um):
+    ff_cold recovered (-0.14 dB), ss_hot gave -39.9 dB;
+  - the pull-up at 1/0.5 um, which keeps the static trip near 0.65 V at tt, ff_cold
+    and ss_hot (a DC sweep of the pair alone) and brings LOW within a few ns of the
+    trip: -4.3 dB (clock held high) and -5.0 dB (held low) at ss_hot, kept;
+  - 64 and 80 ramp-down units instead of 48, in scratch runs of ``stopclk_low`` at
+    ss_hot: LOW rose only 1 ns earlier.
+
+  With the same sizes in the schematic, LOW rises at 78.8 ns, while VDDG is still at
+  0.36 V, and the ramp restarts from there, so the output is back within the 40 ns.
+  Drawn, LOW rises near 82 ns at 0.15 V, HG has risen further from the header's dead
+  band, and the ramp-up from there takes about 30 ns at ss_hot. The rows stay open.
+
+Drawn duty generator
+--------------------
+
+The duty generator has been drawn and retuned for its drawn wiring on the branch
+``draw-duty``, where ``signoff run signoff/pt_duty.toml`` ends in SIGNOFF PASS and the
+whole-circuit duty bench meets every duty row but ``duty_step`` at ss_cold (0.0641).
+It is not on the main line yet, because its extracted netlist makes a whole-circuit
+run 3.5 times slower (last note below).
+
+- **The first drawing stopped the generator.** Channel tracks, one a net, and drops
+  from the bottom of each row put 16 to 53 fF on every fast node against the 1 to 4 fF
+  that the schematic was tuned with. clkb reached only about 1.6 V, the paths failed to
+  precharge, the limiter tripped, and at ss_cold RUN never rose (``dutygen`` bench,
+  extracted). Devices are now aligned to the top of their row under its channel, the
+  timing row runs in signal order with the clock watch next to the spine, and the fast
+  nodes carry 7 to 26 fF (``signoff extract signoff/pt_duty.toml pt_duty``). A 12 um
+  PFET's own strips carry about 3.5 fF a drain, so a few fF is out of reach with the
+  kit's generated devices.
+- **The retune for the drawn loads.** The wiring adds about what the 2 um MIMs of the
+  stretch, fixed, starved and limit nodes gave, so those capacitors are gone. The clock
+  buffer, stretch inverter and clk_wide driver are stronger (6/3 and 12/6 um), the path
+  inverters are 6/3 um and the pulse gate's pull-ups 5 um, since pulse_b rose about
+  100 ps after A and B fell at ss_cold and the limiter was not reset between pulses.
+  The path bias resistor went from l 14 to 7.5 um and the stretch bias PMOS from 2.6
+  to 3.25 um to lift the law, and the limiter resistor is 9 um, since at 3.5 um the
+  limit node reached 1.4 V inside a normal pulse at ss_cold.
+- **Shared leg nodes made the duty depend on the previous code.** Nodes shared by
+  many unit legs carried 45 to 175 fF of array wiring, so codes 5 and 9 read lower than
+  codes 4 and 8. Every unit leg now has a node of its own.
+- **Code lines beside the bias lines flattened the top of the law.** On the spine D1
+  ran beside the stretch and path bias lines (2.9 and 6.1 fF), so each rise of D1
+  lifted the biases by 4 to 8 mV for several ns, longer than a code is held, and at
+  ss_cold codes 13 and 14 read 0.5576 and 0.5568 at G (``duty`` bench). With the code
+  lines moved between pulse_en and trip_b (0.6 fF or less to either bias) codes 12 to
+  15 give 0.543, 0.553, 0.561 and 0.569 there.
+- **The drawn generator is too slow to simulate in the whole circuit.** Each unit leg
+  has a node of its own, so its 236 leg devices cannot be merged, and its extraction
+  holds 331 devices and 1,434 capacitors. One whole-circuit run at tt takes 117 s of
+  CPU time against 33 s with the schematic generator (``layout/extract.tcl`` netlist,
+  the same codes and results within 0.01 dB). Dropping the 1,100 capacitors under
+  0.5 fF (100 of 4,435 fF) gave 80 s, and no capacitors at all 89 s, so the devices
+  set the time. With it the sign-off would take about 300 CPU minutes against the
+  budget of 200.

@@ -93,7 +93,8 @@ The project needs these tools on the machine:
   `signoff/pending`.
 - ngspice (45 was used), with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
 - Magic, which builds the drawn blocks from their scripts in `layout/` (`make layout`
-  writes `build/layout/*.gds`), and netgen, which signoff calls for LVS.
+  writes `build/layout/*.gds` and, next to each, the extracted netlist that the whole
+  circuit simulates), and netgen, which signoff calls for LVS.
 - Python 3.11 with NumPy and pytest (`requirements.txt`); `make layout-plots` also
   needs KLayout's Python module (`$PYTHON_EXE`).
 
@@ -121,10 +122,10 @@ the datasheet plots from the run folders of a sign-off run (it also needs matplo
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: the blocks, the coils and the two levels `pewtank_core` and `pewtank` |
-| `layout/` | one Magic script a drawn block (`pt_switch`, `pt_capbank`) and the plot renderer |
+| `layout/` | one Magic script a drawn block (`pt_switch`, `pt_capbank`, `pt_final`), the flat extraction with merged fingers that the whole circuit simulates (`extract.tcl`) and the plot renderer |
 | `benches/` | ngspice decks of the block benches, the duty bench and the stopped-clock and enable benches |
 | `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` trim bench, the duty sweep and the transient figures |
-| `signoff/` | the sign-off configurations (`pewtank`, `pt_switch`, `pt_capbank`), the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (`pewtank`, `pt_switch`, `pt_capbank`, `pt_final`), the locked limits and the list of open items |
 | `crossings/` | the configuration that adds the crossing corners to the whole one, for `make crossings` outside CI |
 | `tests/` | unit tests of the synthesis, the measurements, the trim and the bench scripts; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review table and the record of design failures |
