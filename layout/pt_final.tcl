@@ -164,7 +164,7 @@ proc driver {type x y w nf gate_rail drain source} {
     # drain band to a rail, or up to the VDDG sheet
     if {$drain eq "vddg"} {
         rect metal2 [expr {$x + 0.3}] $drain_low [expr {$right - 0.3}] $drain_high
-        stack_vddg [expr {$x + 0.3}] $drain_low [expr {$right - 0.3}] $drain_high
+        stack [expr {$x + 0.3}] $drain_low [expr {$right - 0.3}] $drain_high
     } else {
         lassign $drain rail_left rail_right
         rect metal2 [expr {min($rail_left, $x + 0.3)}] $drain_low [expr {max($rail_right, $right - 0.3)}] $drain_high
@@ -181,7 +181,7 @@ proc driver {type x y w nf gate_rail drain source} {
             rect metal4 $vdd_left $source_low [expr {$right - 0.3}] $source_high
         }
         VDDG {
-            stack_vddg [expr {$x - 0.3}] $source_low [expr {$right - 0.3}] $source_high
+            stack [expr {$x - 0.3}] $source_low [expr {$right - 0.3}] $source_high
         }
     }
     return [expr {$y + $height}]
@@ -193,14 +193,16 @@ proc finger_tap {x low high} {
     rect via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$high - 0.05}]
 }
 
-# metal 2 band up to the VDDG sheet on metal 5
-proc stack_vddg {x1 y1 x2 y2} {
+# metal 2 band stacked up to metal 4, or to the VDDG sheet on metal 5
+proc stack {x1 y1 x2 y2 {top 5}} {
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect metal3 $x1 $y1 $x2 $y2
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect metal4 $x1 $y1 $x2 $y2
-    rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-    rect metal5 $x1 $y1 $x2 $y2
+    if {$top == 5} {
+        rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+        rect metal5 $x1 $y1 $x2 $y2
+    }
 }
 
 # STAGES 7 AND 8 AND CLAMP
@@ -234,10 +236,7 @@ rect metal2 [lindex $q_rail 0] $n7_low [lindex $q_rail 1] [expr {$column_top + 3
 # G leaves on metal 2 to 4 along the east side, toward the switch's gate.
 lassign $g_rail g_left g_right
 rect metal2 $g_left $g_low $g_right $g_high
-rect via2 [expr {$g_left + 0.1}] [expr {$g_low + 0.1}] [expr {$g_right - 0.1}] [expr {$g_high - 0.1}]
-rect metal3 $g_left $g_low $g_right $g_high
-rect via3 [expr {$g_left + 0.1}] [expr {$g_low + 0.1}] [expr {$g_right - 0.1}] [expr {$g_high - 0.1}]
-rect metal4 $g_left $g_low $g_right $g_high
+stack $g_left $g_low $g_right $g_high 4
 
 # HEADER
 # Twelve devices of forty 6.25 um fingers, three to a row. Sources go west on
@@ -274,7 +273,7 @@ for {set j 0} {$j < 4} {incr j} {
     rect via3 $start [expr {$source_low + 0.1}] [expr {$right - 0.4}] [expr {$source_high - 0.1}]
     rect metal4 $start $source_low [expr {$right - 0.3}] $source_high
     rect metal2 $start $drain_low [expr {$right - 0.3}] $drain_high
-    stack_vddg $start $drain_low [expr {$right - 0.3}] $drain_high
+    stack $start $drain_low [expr {$right - 0.3}] $drain_high
 }
 
 # RAMP CAPACITORS
