@@ -30,52 +30,62 @@ Ratio", Section II) at D = 0.40 with the 50 ohm load as R.
 
 The figures below come from a clean-clone run of `bash .ci/run`, which runs `signoff
 run` on every configuration in `signoff/`. The whole circuit is simulated from the
-schematics of the duty generator, predriver, final stages and cap bank and from the
-extracted layout of the switch, with the straps' and the bank feed's resistances in
-`pewtank_core`. `spec/values.csv` of that run marks every whole-circuit figure as
-schematic. The drawn blocks' rows come from their own configurations, on extracted
-netlists. The whole configuration ends in SIGNOFF OPEN, with the rows that miss listed
-in `signoff/pending`, and `pt_switch` and `pt_capbank` end in SIGNOFF PASS.
+extracted layouts of the switch, the cap bank and the final stages (the flat netlists
+of `layout/extract.tcl`, with parallel fingers merged) and from the schematics of the
+duty generator and predriver, with the straps' and the bank feed's resistances in
+`pewtank_core`. Because two blocks are still schematics, `spec/values.csv` of that
+run marks every whole-circuit figure as schematic. The drawn blocks' own rows come
+from their own configurations, on extracted netlists. The whole configuration ends in
+SIGNOFF OPEN, with the rows that miss listed in `signoff/pending`, and `pt_switch`,
+`pt_capbank` and `pt_final` end in SIGNOFF PASS.
 
 Whole circuit after trim (`pa` bench; the peak at 1.89 V with the corner's codes):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
-| duty code, cap code | 14, 5 | 15, 3 | 15, 2 | 6, 6 | |
-| output power (dBm) | 16.06 | 15.28 | 14.46 | 17.11 | at least 16 at tt, 14 elsewhere |
-| drain efficiency (%) | 48.8 | 46.7 | 52.1 | 66.0 | at least 30 |
-| peak V_ds at 1.89 V (V) | 4.83 | 4.53 | 4.71 | 4.82 | at most 5.0 |
-| duty at G | 0.498 | 0.564 | 0.512 | 0.423 | |
-| total DC power (mW) | 155.9 | | | | at most 320 at tt |
-| VDDG 10 to 90 % rise (ns) | | 30.2 | | 17.3 | at least 16 |
+| duty code, cap code | 15, 6 | 15, 3 | 15, 3 | 5, 7 | |
+| output power (dBm) | 16.04 | 15.46 | 14.14 | 16.97 | at least 16 at tt, 14 elsewhere |
+| drain efficiency (%) | 45.7 | 48.9 | 46.7 | 66.2 | at least 30 |
+| peak V_ds at 1.89 V (V) | 4.82 | 4.58 | 4.54 | 4.66 | at most 5.0 |
+| duty at G | 0.510 | 0.570 | 0.508 | 0.397 | |
+| total DC power (mW) | 164.3 | | | | at most 320 at tt |
+| VDD power (mW) | 76.4 | 70.2 | 68.2 | 86.5 | |
+| VDDG 10 to 90 % rise (ns) | | 28.7 | | 16.8 | at least 16 |
 
 Duty bench, and the transient benches at 1.89 V:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
-| lowest duty at G | 0.241 | 0.279 | 0.293 | 0.218 | at most 0.30 |
-| highest duty at G | 0.513 | 0.563 | 0.510 | 0.553 | at least 0.45 |
-| largest step touching 0.30 to 0.45 | 0.031 | 0.061 | 0.043 | 0.036 | at most 0.05 |
-| whole-run peak V_ds, clock held high / low (V) | | | 5.01 / 4.74 | 5.36 / 5.14 | at most 5.0 |
+| lowest duty at G | 0.234 | 0.272 | 0.289 | 0.217 | at most 0.30 |
+| highest duty at G | 0.519 | 0.568 | 0.511 | 0.555 | at least 0.45 |
+| largest step touching 0.30 to 0.45 | 0.030 | 0.061 | 0.046 | 0.037 | at most 0.05 |
+| whole-run peak V_ds, clock held high / low (V) | | | 4.54 / 4.54 | 5.10 / 4.96 | at most 5.0 |
+| output 40 ns after the clock resumes, held high / low (dB) | | | -4.29 / -5.00 | -0.002 / -0.007 | within 0.5 |
 | longest G pulse, clock held high (ns) | | | 0.56 | 0.36 | at most 0.7 |
-| whole-run peak V_ds, EN low for 30 ns (V) | | | 4.72 | 4.96 | at most 5.0 |
+| whole-run peak V_ds, EN low for 30 ns (V) | | | 4.54 | 4.79 | at most 5.0 |
 
 Over the 20 fixed seeds at tt the lowest duty is at most 0.281, the highest at least
-0.496, the duty is monotonic and the largest step is 0.045. Block figures:
+0.501, the duty is monotonic and the largest step is 0.047. Block figures:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | switch C_ds (pF) | 0.838 | 0.840 | 0.847 | 0.829 | `switch` bench, extracted |
 | switch R_on (ohm) | 2.39 | 2.22 | 3.39 | 1.63 | same |
-| G rise / fall (ps) | | | 38.2 / 35.1 | | `final` bench, schematic |
+| G rise / fall (ps) | | | 38.8 / 36.1 | | `final` bench, extracted final stages and switch, `signoff run signoff/pt_final.toml` |
 | bank span (pF) / lowest Q | 3.87 / 30.8 | 4.50 / 29.4 | 4.47 / 20.4 | 3.29 / 47.8 | `capbank` bench, extracted, `signoff run signoff/pt_capbank.toml` |
 
-Output power at tt meets 16 dBm with 0.06 dB to spare. The switch's R_on at ss_hot,
-the duty step at ss_cold and the restart peaks at ff_cold miss, and `signoff/pending`
-gives each with its attempts. The whole `bash .ci/run` took 15.5 minutes on 8 cores
-and 112 minutes of CPU time. The datasheet is `doc/datasheet.rst` (its figures are
-still those of the first cut), the review table `doc/design_review.rst`, the record of
-design failures `doc/failures.rst` and the crossings `doc/crossings.rst`.
+Output power at tt meets 16 dBm with 0.04 dB to spare. Extraction cost little of it:
+the trimmed output at tt went from 16.055 dBm on the schematic bank and final stages
+to 16.049 dBm with the extracted bank and 16.043 dBm with the extracted final stages
+as well. The switch's R_on at ss_hot, the duty step at ss_cold, the restart peak
+with the clock held high at ff_cold and the late restart at ss_hot miss, and
+`signoff/pending` gives each with its attempts. The duty generator is drawn on the
+branch `draw-duty`, but is not yet simulated in the whole circuit, whose run it slows
+3.5 times. The whole `bash .ci/run` took 14.9 minutes on 8 cores and 103 minutes of
+CPU time. The datasheet is `doc/datasheet.rst` (its figures are still those of the
+first cut), the review table `doc/design_review.rst`, the record of design failures
+`doc/failures.rst` and the crossings `doc/crossings.rst`. Layout plots of the drawn
+blocks are in `doc/plots`.
 
 ## Set-up
 
