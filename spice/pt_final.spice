@@ -10,7 +10,7 @@ XHEAD VDDG HG VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=40 ad=36.25 as=38.
 * HG is pulled down by a constant current through the Miller capacitor from VDDG, so
 * VDDG rises at I/C whatever the header's threshold and load. The same loop pulls HG up
 * at a larger current when RUN falls, against the pull-down below.
-XRAMP_C VDDG HG sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=4 mult=4  ; 4 pF in four units, with the header's C_gd about 5 pF
+XRAMP_C VDDG HG sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=4 mf=4  ; 4 pF in four units, with the header's C_gd about 5 pF
 XREF_R VDD REF VSS sky130_fd_pr__res_high_po_0p35 l=20  ; about 21 kohm, 50 uA reference
 XREF_N REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF_C REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -92,12 +92,12 @@ XP8_4 G B VDDG VDDG sky130_fd_pr__pfet_01v8 w=255 l=0.15 nf=34 ad=36.97 as=39.15
 * 40 units, 72 pF, undamped and next to the stages. A G rising edge takes about 7.5 pC
 * in some 50 ps, which the header cannot supply, so this sets the dip on VDDG.
 * The thin-oxide units sit under the MIM and add about 100 pF.
-XCG VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40
+XCG VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mf=40
 XCGM VSS VDDG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1200 mult=1200  ; 2 um channels, so about 10 ps behind the MIM
 
 * VDD DAMPING
 * The VDD bond wire resonates with the rail near 1 GHz. A 3 ohm branch near the
 * resonance's impedance keeps its Q near 2, and is too slow to help a G edge.
 XDAMP_R VDD DAMP sky130_fd_pr__res_generic_po w=26.5 l=1.65  ; 3.0 ohm, at the generator's shortest length
-XCD DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40  ; 40 units, 72 pF
+XCD DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mf=40  ; 40 units, 72 pF
 .ends
