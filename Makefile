@@ -7,10 +7,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 NETLISTS = $(LAYOUTS:.gds=.spice)
 
-.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots clean
+.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots trim-table model-check sweeps clean
 
 # MAIN JOB
-pa:
+# pa compiles the switch model into its own run folder, so only the layout is built first
+pa: layout
 	signoff sim $(CONFIG) pa --corner $(CORNER)
 
 design:
@@ -71,6 +72,23 @@ crossings: layout
 
 plots:
 	$(PYTHON) -m pewtank.plots
+
+# MODEL AND TRIM TABLES
+# Outside CI. The trim table is the pa bench at every corner; its codes feed the event benches.
+STUDIES = model/studies.toml
+JOBS ?= 8
+
+trim-table: layout
+	signoff sim $(CONFIG) pa --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/trim-table
+	$(PYTHON) -m pewtank.trimtable build/trim-table --rst doc/trim_table.rst --csv benches/trim_table.csv
+
+model-check: layout
+	signoff sim $(STUDIES) modelcheck --corner tt,ss_hot -j $(JOBS) --out build/model-check
+	$(PYTHON) -m pewtank.modelcheck --report build/model-check --rst doc/model_check.rst
+
+sweeps: layout
+	signoff sim $(STUDIES) sweep --corner tt --at temp=-40,25,85 -j $(JOBS) --out build/sweeps
+	$(PYTHON) -m pewtank.sweep --report build/sweeps --rst doc/sweeps.rst
 
 clean:
 	rm -rf build

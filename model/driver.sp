@@ -11,14 +11,14 @@ Clow low 0 5f
 
 .control
 set num_threads=1
-foreach load 0 50m
+foreach load 0 0.05
   alter Ig dc = $load
   op
   let level = v(g)
   echo "driver high $load $&level"
 end
 alter Vq dc = 0
-foreach load 0 -50m
+foreach load 0 -0.05
   alter Ig dc = $load
   op
   let level = v(g)

@@ -19,18 +19,21 @@ module pt_switch_model(d, s);
     parameter real rdown = 2.0 from (0:inf);        // and pulling down
 
     // CHANNEL
+    parameter real vfit = 1.8 from (0:inf);         // gate level at which isat and ron hold
     parameter real vt = 0.8 from (0:inf);
-    parameter real isat = 0.15 from (0:inf);        // current limit at the gate's full height
-    parameter real ron = 2.4 from (0:inf);          // small-signal resistance at the gate's full height
+    parameter real isat = 0.15 from (0:inf);        // current limit with the gate at vfit
+    parameter real ron = 2.4 from (0:inf);          // small-signal resistance with the gate at vfit
     parameter real alpha = 1.5 from [1:2];          // isat grows as overdrive to this power
     parameter real knee = 2.5 from [1:10];          // sharpness of the bend from ron to isat
-    parameter real gds = 0.012 from [0:inf);        // output conductance past the bend, full height
+    parameter real gds = 0.012 from [0:inf);        // output conductance past the bend, gate at vfit
     parameter real soft = 0.03 from (0:inf);        // width of the threshold's knee
     parameter real goff = 1e-9 from [0:inf);
 
     // CAPACITANCES
-    parameter real cgs = 1.4e-12 from [0:inf);
-    parameter real cgd = 0.54e-12 from [0:inf);
+    parameter real cgs = 1.4e-12 from [0:inf);     // gate to source with the channel off
+    parameter real cgd = 0.54e-12 from [0:inf);    // and gate to drain
+    parameter real cch = 1.0e-12 from [0:inf);     // channel, gate capacitance on less off
+    parameter real spread = 0.1 from (0:inf);      // width of the channel charge's onset
     parameter real cfix = 0.1e-12 from [0:inf);     // drain wiring and other bias-independent parts
     parameter real cj0 = 0.3e-12 from [0:inf);      // drain junction at zero bias
     parameter real pb = 0.8 from (0:inf);
@@ -47,6 +50,16 @@ module pt_switch_model(d, s);
         begin
             w = min(max(u, 0.0), 1.0);
             smoothstep = w * w * (3.0 - 2.0 * w);
+        end
+    endfunction
+
+    // charge of half the channel against the overdrive at one end
+    analog function real halfchannel;
+        input vgate, vt, spread, cch;
+        real vgate, vt, spread, cch, u;
+        begin
+            u = (vgate - vt) / spread;
+            halfchannel = 0.5 * cch * spread * (max(u, 0.0) + ln(1.0 + exp(-abs(u))));
         end
     endfunction
 
@@ -68,13 +81,19 @@ module pt_switch_model(d, s);
         I(gate, s) <+ ddt(cgs * V(gate, s));
         I(d, gate) <+ ddt(cgd * V(d, gate));
 
+        // Each half of the channel charge follows the overdrive at its own end, so the
+        // drain's half couples it to the gate only while the channel reaches the drain.
+        // That is the Miller charge of the turn-on and of the turn-off.
+        I(gate, s) <+ ddt(halfchannel(V(gate, s), vt, spread, cch));
+        I(gate, d) <+ ddt(halfchannel(V(gate, d), vt, spread, cch));
+
         // CHANNEL
-        // Overdrive as a share of the full-height overdrive, kept positive by a softplus
+        // Overdrive as a share of the overdrive at vfit, kept positive by a softplus
         // so that the current stays smooth at vt. The conductance at zero V_ds grows as the
         // overdrive and the current bends over to isat x^alpha, the sharper the larger knee.
         // The channel is taken as symmetric, so the same law holds below zero V_ds.
         over = soft * ln(1.0 + limexp((V(gate, s) - vt) / soft));
-        x = over / (vdd - vt);
+        x = over / (vfit - vt);
         g = x / ron;
         limit = isat * pow(x, alpha) + 1e-15;
         ratio = V(d, s) * g / limit;

@@ -7,7 +7,8 @@ Vdrain drain 0 0
 Xiv gate drain 0 pt_switch
 
 * CAPACITANCES
-* gate held at 0 and drain at a bias, each terminal in turn driven by 1 V of AC
+* gate held at 0 and drain at a bias, each terminal in turn driven by 1 V of AC, then the
+* gate at the supply
 Vcgate cgate 0 dc 0 ac 0
 Vcdrain cdrain 0 dc 0 ac 1
 Xcap cgate cdrain 0 pt_switch
@@ -37,6 +38,15 @@ foreach bias 0.25 0.5 1 1.5 2 2.5 3 3.5 4 4.5
   ac lin 1 2.4g 2.4g
   let cgg = -imag(i(Vcgate))/(2*pi*2.4e9)
   echo "gate $bias $&cgg"
+end
+
+* the gate again with the switch on and its drain at on-state levels
+alter Vcgate dc = supply
+foreach bias 0.1 0.3 0.6
+  alter Vcdrain dc = $bias
+  ac lin 1 2.4g 2.4g
+  let cgg = -imag(i(Vcgate))/(2*pi*2.4e9)
+  echo "gate_on $bias $&cgg"
 end
 .endc
 .end

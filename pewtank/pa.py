@@ -8,7 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pewtank import measure
+from pewtank import measure, model, trim
+from pewtank.trim import CAP_CODES, DUTY_CODES  # noqa: F401  (code ranges, also for the other benches)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
@@ -19,22 +20,8 @@ LOAD = 50.0
 SETTLE = 55e-9           # EN rises at t = 0; the VDDG ramp and the feed resonance settle inside this
 MEASURED_PERIODS = 12
 STOP_MARGIN = 20e-12      # the run ends past the last measured period, so rounding never cuts it
-PEAK_LIMIT = 4.9         # highest peak V_ds that the trim accepts at the peak supply
-EFFICIENCY_FLOOR = 40.0  # drain efficiency a trimmed point must keep, above the 30 % row
-TRIM_RUNS = 10
-DUTY_CODES = range(16)
-CAP_CODES = range(8)
-CAP_TRIO = (2, 4, 6)
-FIRST_DUTY = 8           # duty code of the cap-code runs, also the first duty code bracketed
-POWER_PER_PEAK = 0.4     # dB of output power for each dB of peak, along the duty code
 
-DECK = """\
-pewtank whole circuit, duty code {duty}, cap code {cap}
-.include {header}
-.include {netlist}
-.include {root}/spice/pewtank_core.spice
-.include {root}/spice/pewtank.spice
-
+TOP = """\
 * SUPPLIES
 * pad, bond wire and package
 Vvdd vdd_src 0 {vdd}
@@ -53,7 +40,16 @@ Ren en_src en 1k
 
 Xpa clk en duty0 duty1 duty2 duty3 ctrim0 ctrim1 ctrim2 rfout vdd vddpa 0 pewtank
 Rload rfout 0 {load}
+"""
 
+DECK = """\
+pewtank whole circuit, duty code {duty}, cap code {cap}
+.include {header}
+.include {netlist}
+.include {root}/spice/pewtank_core.spice
+.include {root}/spice/pewtank.spice
+
+{top}
 .options method=gear maxord=2
 * A 3 ps largest step read the peak 0.25 % below a 2 ps one in the stopped-clock bench;
 * 20 ps read it 1.5 % low, so the step is kept short for the peak row
@@ -83,10 +79,6 @@ VDDG = "v(xpa.xcore.xfinal.vddg)"
 FLOATING = [f"v(xpa.xcore.xbank.{node})" for node in ("f0", "f1a", "f1b", "f2a", "f2b", "f2c", "f2d")]
 VECTORS = ["v(rfout)", "v(xpa.sw)", "v(xpa.xcore.g)", "v(vdd_src)", "v(vddpa_src)", "i(vvdd)", "i(vvddpa)",
            "v(vdd)", VDDG, *FLOATING]
-
-
-class TrimError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -135,9 +127,6 @@ class Result:
     def pout_over_pdc_pct(self):
         return 100 * 10 ** (self.pout_dbm / 10) / self.pdc_total_mw
 
-    @property
-    def alive(self):
-        return self.drain_efficiency_pct >= EFFICIENCY_FLOOR
 
 
 def corner_supply(corner, limits=LIMITS):
@@ -173,26 +162,33 @@ def code_sources(duty, cap, vdd):
     return "\n".join(lines)
 
 
-def run_name(duty, cap, supply):
+def run_name(duty, cap, supply, load=LOAD):
     name = f"pa_d{duty}_c{cap}_{supply.vdd:.2f}"
     if supply.vddpa != supply.vdd:
         name += f"_vddpa{supply.vddpa:.2f}"
+    if load != LOAD:
+        name += f"_load{load:g}"
     return name
 
 
-def deck(duty, cap, supply, header, netlist, wave):
+def top_level(duty, cap, supply, load=LOAD):
+    """Supplies with their pads, clock, EN, codes, the macro and its load."""
+    return TOP.format(vdd=supply.vdd, vddpa=supply.vddpa, half=PERIOD / 2 - 30e-12, period=PERIOD,
+                      codes=code_sources(duty, cap, supply.vdd), load=load)
+
+
+def deck(duty, cap, supply, header, netlist, wave, load=LOAD):
     return DECK.format(duty=duty, cap=cap, header=header, netlist=netlist, root=ROOT,
-                       vdd=supply.vdd, vddpa=supply.vddpa, half=PERIOD / 2 - 30e-12, period=PERIOD,
-                       codes=code_sources(duty, cap, supply.vdd), load=LOAD,
+                       top=top_level(duty, cap, supply, load),
                        stop=SETTLE + MEASURED_PERIODS * PERIOD + STOP_MARGIN, wave=wave, vectors=" ".join(VECTORS))
 
 
-def simulate(folder, duty, cap, supply):
+def simulate(folder, duty, cap, supply, load=LOAD):
     """One whole-circuit run; returns its figures."""
-    name = run_name(duty, cap, supply)
+    name = run_name(duty, cap, supply, load)
     wave = folder / f"{name}.txt"
     (folder / f"{name}.sp").write_text(deck(duty, cap, supply, os.environ["SIGNOFF_HEADER"],
-                                            os.environ["SIGNOFF_NETLIST"], wave.name))
+                                            os.environ["SIGNOFF_NETLIST"], wave.name, load))
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
@@ -202,17 +198,17 @@ def simulate(folder, duty, cap, supply):
         raise SystemExit(f"pa: ngspice failed on {name}.sp (exit {status.returncode}), see {log.name}")
     try:
         data = measure.read_wrdata(wave, VECTORS)
-        return figures(data, duty, cap, supply)
+        return figures(data, duty, cap, supply, load)
     except measure.MeasureError as error:
         raise SystemExit(f"pa: {name}: {error}, see {log.name}") from error
 
 
-def figures(data, duty, cap, supply):
+def figures(data, duty, cap, supply, load=LOAD):
     time = data["time"]
     start = SETTLE
     stop = start + MEASURED_PERIODS * PERIOD
-    first = measure.harmonic_power(time, data["v(rfout)"], F0, 1, start, MEASURED_PERIODS, LOAD)
-    second = measure.harmonic_power(time, data["v(rfout)"], F0, 2, start, MEASURED_PERIODS, LOAD)
+    first = measure.harmonic_power(time, data["v(rfout)"], F0, 1, start, MEASURED_PERIODS, load)
+    second = measure.harmonic_power(time, data["v(rfout)"], F0, 2, start, MEASURED_PERIODS, load)
     pdc_vdd = measure.supply_power(time, data["v(vdd_src)"], -data["i(vvdd)"], start, stop)
     pdc_vddpa = measure.supply_power(time, data["v(vddpa_src)"], -data["i(vvddpa)"], start, stop)
     if pdc_vdd <= 0:
@@ -249,152 +245,40 @@ def figures(data, duty, cap, supply):
 
 # TRIM
 
-class Trim:
-    """Direct search of both codes on whole-circuit runs, at most TRIM_RUNS of them.
-
-    All search runs are at PEAK_SUPPLY. The cap code is first the vertex of a parabola
-    through the merit of three cap codes at FIRST_DUTY, among codes whose drain
-    efficiency clears EFFICIENCY_FLOOR. The duty code is then bracketed between a code
-    known to pass and one known to break PEAK_LIMIT, and the bracket is halved until the
-    two are adjacent, and the passing run of the most power is kept. A run below the
-    efficiency floor has lost its pulses, and its peak is only a start-up peak, so it
-    counts as below the bracket and is never chosen.
-    While runs are left, the cap codes next to the chosen one are tried at the
-    bracketed duty, one duty code lower where they break the peak, and a cap code that
-    takes more power there is kept and tried one duty code higher. The chosen codes
-    are then run at the corner's own supply.
-    """
-
-    def __init__(self, run, own, budget=TRIM_RUNS, bench=None):
-        self.run = run
-        self.own = own
-        self.budget = budget
-        self.results = {}
-
-        # runs kept for the chosen codes at the corner's own supply and the bench's
-        self.kept = 1 if bench in (own, PEAK_SUPPLY) else 2
-
-    def at(self, duty, cap, supply):
-        key = (duty, cap, supply)
-        if key not in self.results:
-            if len(self.results) >= self.budget:
-                raise TrimError(f"trim budget of {self.budget} runs spent")
-            self.results[key] = self.run(duty, cap, supply)
-        return self.results[key]
-
-    @property
-    def runs(self):
-        return len(self.results)
-
-    def search(self):
-        cap = self.cap_code()
-        duty = self.duty_code(cap)
-        cap, duty = self.neighbours(cap, duty)
-        return self.at(duty, cap, self.own)
-
-    def over(self, result):
-        return result.alive and result.vds_peak_v > PEAK_LIMIT
-
-    def passes(self, result):
-        return result.alive and result.vds_peak_v <= PEAK_LIMIT
-
-    def spare(self):
-        """Runs left once the chosen codes are run at the corner's own supply and the bench's."""
-        return self.budget - self.runs - self.kept
-
-    def cap_code(self):
-        trio = [self.at(FIRST_DUTY, cap, PEAK_SUPPLY) for cap in CAP_TRIO]
-        usable = [r for r in trio if r.alive]
-        if len(usable) == len(trio):
-            return clamp(round(vertex([(r.cap_code, merit(r)) for r in trio])), CAP_CODES)
-        if usable:
-            return max(usable, key=merit).cap_code
-        return max(trio, key=lambda r: r.drain_efficiency_pct).cap_code
-
-    def bracketed(self, cap):
-        return [r for (_, each, supply), r in self.results.items() if each == cap and supply == PEAK_SUPPLY]
-
-    def duty_code(self, cap):
-        below, above = DUTY_CODES[0] - 1, DUTY_CODES[-1] + 1
-        for result in self.bracketed(cap):
-            if self.over(result):
-                above = min(above, result.duty_code)
-            else:
-                below = max(below, result.duty_code)
-
-        # the first guess is the duty code of the cap runs
-        while above - below > 1:
-            code = (below + above) // 2 if self.bracketed(cap) else FIRST_DUTY
-            if self.over(self.at(code, cap, PEAK_SUPPLY)):
-                above = code
-            else:
-                below = code
-
-        # past the efficiency's knee a higher duty code can give less power
-        runs = self.bracketed(cap)
-        passing = [r for r in runs if self.passes(r)]
-        if passing:
-            return max(passing, key=lambda r: (r.pout_dbm, r.duty_code)).duty_code
-
-        # no code passes, so the peak row will fail; keep the lowest peak that still pulses
-        alive = [r for r in runs if r.alive]
-        if alive:
-            return min(alive, key=lambda r: (r.vds_peak_v, r.duty_code)).duty_code
-        return max(runs, key=lambda r: r.drain_efficiency_pct).duty_code
-
-    def neighbours(self, cap, duty):
-        best = self.at(duty, cap, PEAK_SUPPLY)
-        if not self.passes(best):
-            return cap, duty
-        for other in self.sides(cap):
-            if other not in CAP_CODES or self.spare() < 1:
-                continue
-            result = self.at(duty, other, PEAK_SUPPLY)
-            if self.over(result) and duty - 1 in DUTY_CODES and self.spare() >= 1:
-                result = self.at(duty - 1, other, PEAK_SUPPLY)
-            if self.passes(result) and result.pout_dbm > best.pout_dbm:
-                best = result
-        if best.cap_code != cap and best.duty_code == duty and duty + 1 in DUTY_CODES and self.spare() >= 1:
-            higher = self.at(duty + 1, best.cap_code, PEAK_SUPPLY)
-            if self.passes(higher) and higher.pout_dbm > best.pout_dbm:
-                best = higher
-        return best.cap_code, best.duty_code
-
-    def sides(self, cap):
-        """The two neighbouring cap codes, the side whose cap-code run has the better merit first."""
-        keys = {cap: (FIRST_DUTY, cap, PEAK_SUPPLY) for cap in CAP_TRIO}
-        trio = {cap: self.results[key] for cap, key in keys.items() if key in self.results}
-        def score(other):
-            nearest = [c for c in trio if (c - cap) * (other - cap) > 0]
-            if not nearest:
-                return float("-inf")
-            return merit(trio[min(nearest, key=lambda c: abs(c - cap))])
-        return sorted((cap + 1, cap - 1), key=score, reverse=True)
+def model_grids(folder, supplies):
+    """Model figures of every code pair at each supply, from block decks at the bench's corner."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    osdi = model.compile_switch(folder)
+    pairs = [(duty, cap) for cap in trim.CAP_CODES for duty in trim.DUTY_CODES]
+    grids = {}
+    for supply in supplies:
+        fitted = model.characterise(folder, header, netlist, supply, osdi)
+        print(f"# model at {supply}: R_on {fitted.blocks.switch['ron']:.3f} ohm, "
+              f"I_sat {1e3 * fitted.blocks.switch['isat']:.1f} mA, C_ds {1e12 * fitted.c_ds:.3f} pF at 0 V, "
+              f"source edges {1e12 * fitted.source['rise']:.1f} and {1e12 * fitted.source['fall']:.1f} ps, "
+              f"dead duty codes {[d for d, source in enumerate(fitted.duty_source) if source is None]}")
+        grids[supply] = model.simulate(folder, fitted, header, netlist, top_level(0, 0, supply), osdi, pairs)
+        model.write_grid(folder / model.grid_name(supply), grids[supply])
+    return grids
 
 
-def merit(result):
-    """Output power carried to a peak at PEAK_LIMIT along the duty code.
+def trimmed(run, own, bench, grids):
+    """The model's pair, its duty code settled by transistor runs, and the run at the bench's supply."""
+    duty, cap = trim.model_choice(grids[own], grids[PEAK_SUPPLY])
+    codes = trim.duty_range(duty)
+    print(f"# model choice at {own}: duty code {duty}, cap code {cap}, "
+          f"{grids[own][duty, cap].pout_dbm:.2f} dBm, {grids[own][duty, cap].drain_efficiency_pct:.1f} %, "
+          f"peak {grids[PEAK_SUPPLY][duty, cap].vds_peak_v:.3f} V at {PEAK_SUPPLY}; "
+          f"duty codes {codes[0]} to {codes[-1]} proposed")
+    confirm = trim.Confirm(lambda d, c: run(d, c, PEAK_SUPPLY))
+    chosen = confirm.search(duty, cap)
+    results = {(d, c, PEAK_SUPPLY): r for (d, c), r in confirm.results.items()}
 
-    Raising the duty code at a fixed cap code raised the power by about 0.4 dB for each
-    dB of peak in whole-circuit runs at tt, so a code with a lower peak is credited with
-    that much power for its headroom.
-    """
-    return result.pout_dbm - POWER_PER_PEAK * 20 * math.log10(result.vds_peak_v / PEAK_LIMIT)
-
-
-def clamp(code, codes):
-    return max(codes[0], min(codes[-1], code))
-
-
-def vertex(points):
-    """Abscissa of the top of a parabola through three points, or the best point if it opens upward."""
-    (x0, y0), (x1, y1), (x2, y2) = sorted(points)
-    denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
-    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
-    b = (x2**2 * (y0 - y1) + x1**2 * (y2 - y0) + x0**2 * (y1 - y2)) / denominator
-    if a >= 0:
-        return max(points, key=lambda p: p[1])[0]
-    return -b / (2 * a)
+    # the row's supply judges the codes trimmed for the corner's own supply
+    key = (chosen.duty_code, chosen.cap_code, bench)
+    if key not in results:
+        results[key] = run(*key)
+    return results, results[key]
 
 
 # BENCH
@@ -405,24 +289,25 @@ def main():
     bench = bench_supply()
     own = corner_supply(corner)
 
-    trim = Trim(lambda duty, cap, supply: simulate(folder, duty, cap, supply), own, bench=bench)
     try:
-        chosen = trim.search()
-    except TrimError as error:
+        grids = model_grids(folder, list(dict.fromkeys([own, PEAK_SUPPLY, bench])))
+        results, result = trimmed(lambda duty, cap, supply: simulate(folder, duty, cap, supply), own, bench, grids)
+    except (trim.TrimError, model.ModelError) as error:
         raise SystemExit(f"pa: {error}") from error
-    for duty, cap, supply in sorted(trim.results, key=lambda key: (key[2].vdd, key[2].vddpa, key[1], key[0])):
-        result = trim.results[duty, cap, supply]
-        print(f"# trim run at {supply}: duty code {duty}, cap code {cap}, "
-              f"{result.pout_dbm:.2f} dBm, {result.drain_efficiency_pct:.1f} %, peak {result.vds_peak_v:.3f} V")
+    for duty, cap, supply in sorted(results, key=lambda key: (key[2].vdd, key[2].vddpa, key[1], key[0])):
+        each = results[duty, cap, supply]
+        estimate = grids[supply][duty, cap]
+        print(f"# transistor run at {supply}: duty code {duty}, cap code {cap}, "
+              f"{each.pout_dbm:.2f} dBm, {each.drain_efficiency_pct:.1f} %, peak {each.vds_peak_v:.3f} V; "
+              f"model {estimate.pout_dbm:.2f} dBm, {estimate.drain_efficiency_pct:.1f} %, "
+              f"peak {estimate.vds_peak_v:.3f} V")
     print(f"# own supply of {corner}: {own}")
-    print(f"# trimmed at {own.vdd} V: duty code {chosen.duty_code}, cap code {chosen.cap_code}")
-
-    # the row's supply judges the codes trimmed at the corner's own supply
-    try:
-        result = trim.at(chosen.duty_code, chosen.cap_code, bench)
-    except TrimError as error:
-        raise SystemExit(f"pa: {error}") from error
+    print(f"# trimmed at {own.vdd} V: duty code {result.duty_code}, cap code {result.cap_code}")
     print(f"# judged at {bench}")
+
+    estimate = grids[bench][result.duty_code, result.cap_code]
+    error = estimate.pout_dbm - result.pout_dbm
+    print(f"# model less transistors at the trimmed codes: {error:+.3f} dB")
 
     print(f"pout_dbm = {result.pout_dbm:.4f}")
     print(f"drain_efficiency_pct = {result.drain_efficiency_pct:.3f}")
@@ -439,7 +324,10 @@ def main():
     print(f"vdd_ripple_pct = {result.vdd_ripple_pct:.3f}")
     print(f"vddg_rise_ns = {result.vddg_rise_ns:.3f}")
     print(f"bank_float_min_v = {result.bank_float_min_v:.4f}")
-    print(f"trim_runs = {trim.runs}")
+    print(f"model_pout_dbm = {estimate.pout_dbm:.4f}")
+    print(f"model_drain_efficiency_pct = {estimate.drain_efficiency_pct:.3f}")
+    print(f"model_error_db = {abs(error):.4f}")
+    print(f"trim_runs = {len(results)}")
 
 
 if __name__ == "__main__":

@@ -17,11 +17,14 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(folder, name, text):
-    """Write the deck NAME.sp into the folder, run it there and return its log's text."""
+def run(folder, name, text, osdi=None):
+    """Write the deck NAME.sp into the folder, run it there and return its log's text.
+
+    osdi names a compiled Verilog-A model that ngspice loads before the deck.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + (f"osdi {osdi}\n" if osdi else ""))
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pewtank import pa
-from pewtank.pa import Supply
+from pewtank.pa import PEAK_SUPPLY, Supply
 
 LIMITS = """\
 [[corner]]
@@ -145,24 +145,40 @@ def fake_simulate(calls):
         calls.append((duty, cap, supply))
         return pa.Result(duty_code=duty, cap_code=cap, vdd=supply.vdd, vddpa=supply.vddpa,
                          pout_dbm=15 + 0.1 * duty - 0.1 * (cap - 4) ** 2, drain_efficiency_pct=55,
-                         vds_peak_v=(4.3 + 0.1 * duty) * supply.vddpa / 1.89, pdc_vdd_mw=60,
+                         vds_peak_v=(4.32 + 0.1 * duty) * supply.vddpa / 1.89, pdc_vdd_mw=60,
                          pdc_vddpa_mw=70, h2_rejection_db=22, duty_g=0.2 + 0.02 * duty)
     return simulate
 
 
-@pytest.mark.parametrize("vdd, vddpa, extra", [("1.8", "1.8", 0), ("1.89", "1.89", 0), ("1.75", "1.8", 1)])
-def test_bench_judges_the_own_codes_at_its_supply(monkeypatch, capsys, tmp_path, vdd, vddpa, extra):
-    calls = []
+def fake_grids(supplies_seen):
+    def grids(folder, supplies):
+        supplies_seen.extend(supplies)
+        return {supply: {(duty, cap): pa.model.Point(duty, cap, supply.vdd, supply.vddpa,
+                                                     15.05 + 0.1 * duty - 0.1 * (cap - 4) ** 2, 55.0,
+                                                     (4.12 + 0.1 * duty) * supply.vddpa / 1.89, 60.0, 70.0)
+                         for duty in pa.DUTY_CODES for cap in pa.CAP_CODES}
+                for supply in supplies}
+    return grids
+
+
+@pytest.mark.parametrize("vdd, vddpa, extra", [("1.8", "1.8", 1), ("1.89", "1.89", 0), ("1.75", "1.8", 1)])
+def test_bench_judges_the_trimmed_codes_at_its_supply(monkeypatch, capsys, tmp_path, vdd, vddpa, extra):
+    calls, supplies = [], []
     monkeypatch.setattr(pa, "simulate", fake_simulate(calls))
+    monkeypatch.setattr(pa, "model_grids", fake_grids(supplies))
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": vdd,
                         "SIGNOFF_VDDPA": vddpa}.items():
         monkeypatch.setenv(name, value)
     pa.main()
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert out["duty_code"] == "6"
+
+    # the model's peak passes up to duty code 7, the transistors' up to 5
+    assert out["duty_code"] == "5"
     assert out["cap_code"] == "4"
-    assert out["vds_peak_v"] == f"{(4.3 + 0.6) * float(vddpa) / 1.89:.4f}"
+    assert out["vds_peak_v"] == f"{(4.32 + 0.5) * float(vddpa) / 1.89:.4f}"
     assert out["trim_runs"] == str(len(calls))
-    # cap runs, bracket, neighbours while runs are left, own supply, another bench supply
-    assert len(calls) == 3 + 4 + (2 - extra) + 1 + extra == pa.TRIM_RUNS
-    assert (6, 4, Supply(vdd, vddpa)) in calls
+    assert calls[:3] == [(7, 4, PEAK_SUPPLY), (6, 4, PEAK_SUPPLY), (5, 4, PEAK_SUPPLY)]
+    assert len(calls) == 3 + extra
+    assert (5, 4, Supply(vdd, vddpa)) in calls
+    assert float(out["model_error_db"]) == pytest.approx(0.05, abs=1e-4)
+    assert set(supplies) == {Supply(1.8, 1.8), PEAK_SUPPLY, Supply(vdd, vddpa)}
