@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 NETLISTS = $(LAYOUTS:.gds=.spice)
 
-.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots trim-table model-check sweeps clean
+.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots trim-table model-check sweeps duty-curves losses clean
 
 # MAIN JOB
 # pa compiles the switch model into its own run folder, so only the layout is built first
@@ -32,7 +32,8 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract_$*.log 2>&1 || (tail -20 extract_$*.log; exit 1)
 	test -s $@
 
-# the datasheet's layout plots, drawn from the built GDS
+# the datasheet's layout plots, drawn from the built GDS by the Python that has the klayout
+# module ($PYTHON_EXE on this machine)
 layout-plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $(PYTHON_EXE) layout/render.py $$gds doc/plots/layout_$$(basename $$gds .gds).png || exit 1; done
 
@@ -75,11 +76,13 @@ plots:
 
 # MODEL AND TRIM TABLES
 # Outside CI. The trim table is the pa bench at every corner; its codes feed the event benches.
+# signoff sim exits non-zero on a missed row, which the table records, so its status is
+# ignored; a corner whose pa run printed no codes or grids fails the generator.
 STUDIES = model/studies.toml
 JOBS ?= 8
 
 trim-table: layout
-	signoff sim $(CONFIG) pa --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/trim-table
+	-signoff sim $(CONFIG) pa --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/trim-table
 	$(PYTHON) -m pewtank.trimtable build/trim-table --rst doc/trim_table.rst --csv benches/trim_table.csv
 
 model-check: layout
@@ -89,6 +92,15 @@ model-check: layout
 sweeps: layout
 	signoff sim $(STUDIES) sweep --corner tt --at temp=-40,25,85 -j $(JOBS) --out build/sweeps
 	$(PYTHON) -m pewtank.sweep --report build/sweeps --rst doc/sweeps.rst
+
+# the power stage's loss account at tt, at the trimmed codes and the design duty
+losses: layout
+	signoff sim $(STUDIES) losses --corner tt --out build/losses-run
+	cp build/losses-run/spec/losses/tt/losses.rst doc/losses.rst
+
+# the datasheet's curves against duty code, read by make plots
+duty-curves: layout
+	signoff sim $(STUDIES) dutycurve --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/duty-curves
 
 clean:
 	rm -rf build

@@ -226,16 +226,12 @@ class Blocks:
     fit_error_a: float
 
 
-def block_decks(folder, header, netlist, supply):
-    """Run the four block decks at the supply; returns their figures."""
+def switch_figures(folder, header, netlist, supply):
+    """Channel law and capacitances of the switch from its block deck at the supply."""
     folder = Path(folder)
     tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
-
-    def deck(name):
-        return spice.block_deck((DECKS / f"{name}.sp").read_text(), header, netlist, supply)
-
-    # switch
-    switch_log = run_deck(folder, f"switch_{tag}", deck("switch"))
+    text = spice.block_deck((DECKS / "switch.sp").read_text(), header, netlist, supply)
+    log = run_deck(folder, f"switch_{tag}", text)
     curves = {}
     for share in (0.5, 0.6, 0.7, 0.8, 0.9, 1.0):
         path = folder / f"switch_iv_{share}.txt"
@@ -248,15 +244,34 @@ def block_decks(folder, header, netlist, supply):
         curves[round(share * supply.vdd, 6)] = (rows[:, 0], rows[:, 1])
         path.rename(folder / f"switch_iv_{share}_{tag}.txt")
     channel, fit_error = fit_channel(curves, supply.vdd)
-    caps = np.array(echoed(switch_log, "cap", 3))
-    gate_off = np.array(echoed(switch_log, "gate", 2))
-    gate_on = np.array(echoed(switch_log, "gate_on", 2))
+    caps = np.array(echoed(log, "cap", 3))
+    gate_off = np.array(echoed(log, "gate", 2))
+    gate_on = np.array(echoed(log, "gate_on", 2))
     cgd = float(np.mean(caps[:, 2]))
     junction, _ = fit_junction(caps[:, 0], caps[:, 1] - caps[:, 2])
 
     # the gate's capacitance with the switch on, less that with it off, is the channel's
     cgs = float(np.mean(gate_off[:, 1])) - cgd
     cch = float(np.mean(gate_on[:, 1])) - float(np.mean(gate_off[:, 1]))
+    return {"vfit": supply.vdd, **channel, "cgs": cgs, "cgd": cgd, "cch": cch, **junction}, fit_error
+
+
+def drain_charge_energy(switch, volts):
+    """Energy held in the drain capacitance (junction, wiring and C_gd) charged to the voltage."""
+    v = np.linspace(0.0, volts, 200)
+    capacitance = switch["cfix"] + switch["cgd"] + switch["cj0"] * (1 + v / switch["pb"]) ** -switch["mj"]
+    return float(np.trapezoid(capacitance * v, v))
+
+
+def block_decks(folder, header, netlist, supply):
+    """Run the four block decks at the supply; returns their figures."""
+    folder = Path(folder)
+    tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
+
+    def deck(name):
+        return spice.block_deck((DECKS / f"{name}.sp").read_text(), header, netlist, supply)
+
+    switch, fit_error = switch_figures(folder, header, netlist, supply)
 
     # bank
     bank = {int(code): (c, q) for code, c, q in echoed(run_deck(folder, f"bank_{tag}", deck("bank")), "bank", 3)}
@@ -280,8 +295,7 @@ def block_decks(folder, header, netlist, supply):
     except measure.MeasureError as error:
         raise ModelError(f"drive chain: {error}") from error
 
-    switch = {"vfit": supply.vdd, **channel, "cgs": cgs, "cgd": cgd, "cch": cch, **junction, "rup": rup, "rdown": rdown,
-              "vdd": height}
+    switch.update(rup=rup, rdown=rdown, vdd=height)
     return Blocks(supply, switch, bank, duty, current, rise, fall, height, fit_error)
 
 

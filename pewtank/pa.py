@@ -2,13 +2,12 @@
 
 import math
 import os
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pewtank import measure, model, trim
+from pewtank import measure, model, spice, trim
 from pewtank.trim import CAP_CODES, DUTY_CODES  # noqa: F401  (code ranges, also for the other benches)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,15 +63,6 @@ wrdata {wave} {vectors}
 quit
 .endc
 .end
-"""
-
-# the same ngspice settings as the sign-off decks get
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
 """
 
 VDDG = "v(xpa.xcore.xfinal.vddg)"
@@ -186,21 +176,16 @@ def deck(duty, cap, supply, header, netlist, wave, load=LOAD):
 def simulate(folder, duty, cap, supply, load=LOAD):
     """One whole-circuit run; returns its figures."""
     name = run_name(duty, cap, supply, load)
-    wave = folder / f"{name}.txt"
-    (folder / f"{name}.sp").write_text(deck(duty, cap, supply, os.environ["SIGNOFF_HEADER"],
-                                            os.environ["SIGNOFF_NETLIST"], wave.name, load))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        raise SystemExit(f"pa: ngspice failed on {name}.sp (exit {status.returncode}), see {log.name}")
+    wave = Path(folder) / f"{name}.txt"
     try:
+        spice.run(folder, name, deck(duty, cap, supply, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     wave.name, load))
         data = measure.read_wrdata(wave, VECTORS)
         return figures(data, duty, cap, supply, load)
+    except spice.SpiceError as error:
+        raise SystemExit(f"pa: {error}") from error
     except measure.MeasureError as error:
-        raise SystemExit(f"pa: {name}: {error}, see {log.name}") from error
+        raise SystemExit(f"pa: {name}: {error}, see {name}.log") from error
 
 
 def figures(data, duty, cap, supply, load=LOAD):

@@ -42,8 +42,19 @@ def corner_result(folder, corner):
                  "peak": model.read_grid(run / model.grid_name(pa.PEAK_SUPPLY))}
     except model.ModelError as error:
         raise TableError(f"{corner}: {error}") from error
+
+    # the vds_peak row judges these codes in the pa run at the peak supply
+    peak_run = run if own == pa.PEAK_SUPPLY else run.parent / f"{corner}_vdd_{pa.PEAK_SUPPLY.vdd}_vddpa_{pa.PEAK_SUPPLY.vddpa}"
+    try:
+        peak = printed((peak_run / "command.log").read_text())
+    except OSError as error:
+        raise TableError(f"no pa log at {pa.PEAK_SUPPLY} for {corner}: {error}") from error
+    if (peak.get("duty_code"), peak.get("cap_code")) != (figures["duty_code"], figures["cap_code"]) \
+            or "vds_peak_v" not in peak:
+        raise TableError(f"the pa run of {corner} at {pa.PEAK_SUPPLY} judged other codes or printed no peak")
     return {"corner": corner, "supply": own, "duty_code": int(figures["duty_code"]),
-            "cap_code": int(figures["cap_code"]), "figures": figures, "grids": grids}
+            "cap_code": int(figures["cap_code"]), "figures": figures, "grids": grids,
+            "peak": peak["vds_peak_v"]}
 
 
 # TABLES
@@ -79,20 +90,23 @@ def document(results, run):
         "figures below are the extracted transistors' at the trimmed codes and the corner's own",
         f"supply (switch, bank and final stages extracted), from the run folder ``{run}``.",
         "",
-        "========  ====  ===  =======  ======  ========  =====  ===========  =====",
-        "corner    duty  cap  Pout     DE      peak      D(G)   model err.   runs",
-        "          code  code (dBm)    (%)     1.89 (V)         (dB)",
-        "========  ====  ===  =======  ======  ========  =====  ===========  =====",
+        "========  ====  ====  =======  ======  ========  ========  =====  ==========  =====",
+        "corner    duty  cap   Pout     DE      peak      model     D(G)   model       runs",
+        "          code  code  (dBm)    (%)     1.89 V    peak (V)         error (dB)",
+        "========  ====  ====  =======  ======  ========  ========  =====  ==========  =====",
     ]
     for result in results:
         f = result["figures"]
-        peak = result["grids"]["peak"][result["duty_code"], result["cap_code"]].vds_peak_v
-        lines.append(f"{result['corner']:<8}  {result['duty_code']:>4}  {result['cap_code']:>3}  "
-                     f"{f['pout_dbm']:>7.2f}  {f['drain_efficiency_pct']:>6.1f}  {peak:>8.3f}  "
-                     f"{f['duty_g']:>5.3f}  {f['model_error_db']:>11.3f}  {int(f['trim_runs']):>5}")
-    lines += ["========  ====  ===  =======  ======  ========  =====  ===========  =====", "",
-              "The peak column is the model's at 1.89 V; the transistors' peak at 1.89 V is the",
-              "vds_peak row of the pa run at 1.89 V, which judges these codes.", ""]
+        estimate = result["grids"]["peak"][result["duty_code"], result["cap_code"]].vds_peak_v
+        lines.append(f"{result['corner']:<8}  {result['duty_code']:>4}  {result['cap_code']:>4}  "
+                     f"{f['pout_dbm']:>7.2f}  {f['drain_efficiency_pct']:>6.1f}  {result['peak']:>8.3f}  "
+                     f"{estimate:>8.3f}  {f['duty_g']:>5.3f}  {f['model_error_db']:>10.3f}  "
+                     f"{int(f['trim_runs']):>5}")
+    lines += ["========  ====  ====  =======  ======  ========  ========  =====  ==========  =====", "",
+              "The peak is the transistors' over the whole run at 1.89 V with the corner's codes",
+              "(the vds_peak row), beside the model's over its measured periods. The model error",
+              "is the absolute difference of output power at the trimmed codes (model_agreement),",
+              "and runs counts the whole-circuit runs of the corner's own pa run.", ""]
     for result in results:
         corner, own = result["corner"], result["supply"]
         title = f"Model grids at {corner}"

@@ -152,3 +152,8 @@ def test_short_grid_file_fails(tmp_path):
     model.write_grid(path, {(3, 4): model.Point(3, 4, 1.8, 1.8, 15.0, 50.0, 4.0, 70.0, 80.0)})
     with pytest.raises(model.ModelError, match="1 code pairs"):
         model.read_grid(path)
+
+
+def test_drain_charge_energy_of_a_linear_capacitance():
+    switch = {"cfix": 0.3e-12, "cgd": 0.5e-12, "cj0": 0.2e-12, "pb": 0.7, "mj": 0.0}
+    assert model.drain_charge_energy(switch, 2.0) == pytest.approx(0.5 * 1e-12 * 4.0, rel=1e-6)
