@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pt_*.tcl))
 NETLISTS = $(LAYOUTS:.gds=.spice)
 
-.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots trim-table model-check sweeps duty-curves losses clean
+.PHONY: pa test pytest signoff layout layout-plots design $(BENCHES) corners crossings plots trim-table model-check sweeps duty-curves losses duty-law-plot clean
 
 # MAIN JOB
 # pa compiles the switch model into its own run folder, so only the layout is built first
@@ -71,8 +71,21 @@ corners:
 crossings: layout
 	$(PYTHON) -m pewtank.crossings --jobs 4
 
-plots:
-	$(PYTHON) -m pewtank.plots
+# The plots need matplotlib, which comes from requirements.txt into the project's venv.
+# They are drawn from the run folders of make trim-table and make duty-curves; the duty
+# law comes from the duty bench of a whole sign-off run (make signoff).
+VENV = build/venv
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+plots: $(VENV)/bin/python
+	$(VENV)/bin/python -m pewtank.plots --trim build/trim-table --curves build/duty-curves
+
+duty-law-plot: $(VENV)/bin/python
+	$(VENV)/bin/python -m pewtank.plots --signoff build/signoff/pewtank
 
 # MODEL AND TRIM TABLES
 # Outside CI. The trim table is the pa bench at every corner; its codes feed the event benches.

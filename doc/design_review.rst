@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who took no part in it. Ea
 finding below is kept with the run or test that now covers it. Findings R1 to R10
 come from the first review of the plan, S1 to S3 from a second reading of the
 plan and the specification, and R11 to R21 from the review of the first whole
-circuit. Nothing in either review was simulated by the reviewers.
+circuit. Nothing in those reviews was simulated by the reviewers. R22 to R33 come from
+the review of the circuit with the drawn switch, bank and final stages, which ran the
+landed circuit and copies of its benches; the rows below hold those that are covered,
+and the rest are listed in ``signoff/pending`` (``design_review_open``).
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +74,14 @@ circuit. Nothing in either review was simulated by the reviewers.
      - A closed-form model has no error bound once the trim moves D with the chip's
        fixed L.
      - medium
-     - Verilog-A switch model in a deck with the real passive network.
-     - Not built yet: the model and its ``model_agreement`` row are listed in
-       ``signoff/pending``.
+     - Verilog-A switch model (``model/pt_switch_model.va``) with its own gate drive, a
+       knee law fitted to the extracted switch's I-V, a junction C_ds and the channel's
+       charge, in a deck with the real passive network, its parameters fitted from
+       block decks at the bench's corner. A first cut with one constant gate
+       capacitance read the peak 0.25 V low at high duty (Design failures, Model and trim).
+     - Row ``model_agreement`` at every corner (0.06 to 0.19 dB, ``make trim-table``
+       run). ``make model-check`` at duties near 0.32, 0.40 and 0.46 at tt and ss_hot
+       (``doc/model_check.rst``, +0.09 to +0.30 dB).
    * - R8
      - The switch's gate charge and the C_ds discharge at turn-on were missing from
        the budgets.
@@ -199,4 +207,22 @@ circuit. Nothing in either review was simulated by the reviewers.
      - medium
      - Up to 10 whole-circuit runs before the model exists.
      - Row ``trim_runs``; ``make signoff`` prints the bench times.
+   * - R26
+     - A trim of up to 10 whole-circuit runs at each corner and again at 1.89 V took
+       the sign-off to 111 CPU minutes, and the drawn duty generator would take it to
+       about 300.
+     - high
+     - The model searches every code pair and at most four transistor runs at 1.89 V
+       settle the duty code, plus the run at the bench's supply.
+     - Row ``trim_runs`` (2 to 3 runs at the corners' own supplies, ``make trim-table``
+       run); the CPU table in the README.
+   * - R32
+     - With at most two transistor runs there is no run left to step down when the
+       1.89 V run breaks the peak, and the peak is what the model is likeliest to miss.
+     - high
+     - The model proposes the cap code and a three-code duty range; transistor runs at
+       1.89 V start at the model's duty code and step up while they pass or down while
+       they break the peak, at most four.
+     - ``tests/test_trim.py``: a model whose peak is off by one and two codes either way,
+       and off by four; row ``vds_peak`` at every corner at 1.89 V.
 

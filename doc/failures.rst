@@ -410,3 +410,29 @@ run 3.5 times slower (last note below).
   0.5 fF (100 of 4,435 fF) gave 80 s, and no capacitors at all 89 s, so the devices
   set the time. With it the sign-off would take about 300 CPU minutes against the
   budget of 200.
+
+Model and trim
+--------------
+
+- **The model read the peak 0.25 V low at high duty.** The first switch model charged
+  its gate through the driver's resistance into one constant capacitance, the mean of
+  the gate's on and off values. Against the transistors at 1.89 V at tt (direct-trim
+  runs at fixed codes) its output power was 0.15 to 0.25 dB high and its peak 0.23 to
+  0.26 V low at duty codes 12 to 15, and its drain rose early while the gate fell. The
+  channel's charge, about 1.0 pF of gate capacitance on less off, couples the gate to
+  the drain only while the channel reaches the drain, and that Miller charge holds the
+  drain down through the turn-off and lifts it through the turn-on. The model now
+  splits the channel's charge between its two ends, each half following the overdrive
+  at its own end, and its peak came within 0.09 V of the same runs.
+- **A stale compiled model ran without complaint.** An edit to the Verilog-A failed
+  to compile, the older OSDI file stayed in place, and ngspice only warned of the new
+  parameter it did not know, so the run used the old law. pa now compiles the model
+  from source into its own run folder, and a model deck whose log holds an
+  unrecognised parameter fails.
+- **A C_ds loss estimate exceeded the switch's whole loss.** Taking 0.5 C V^2 at the
+  drain voltage when the gate passes half VDD gave 10.5 mW at duty code 9 and cap
+  code 4 at tt, where the switch takes 10.1 mW in all, because the coil's current is
+  still pulling the drain down losslessly at that point. The loss account now takes
+  the channel's loss over the gate's rise from 10 to 90 % of VDD by an energy balance
+  (the drain's power in that window plus the energy its capacitance gives up).
+

@@ -125,8 +125,8 @@ def vectors(tank):
 # LOSS ACCOUNT
 
 LINES = [  # key, label, drain side
-    ("switch_cds", "Switch C_ds discharged at turn-on", True),
-    ("switch_channel", "Switch channel and straps", True),
+    ("switch_turn_on", "Switch turning on (C_ds discharge)", True),
+    ("switch_channel", "Switch on and turning off, straps", True),
     ("series_coil", "Series coil L", True),
     ("choke", "Choke", True),
     ("bank", "Cap bank with feed", True),
@@ -200,16 +200,26 @@ def account(data, tank, duty, cap, supply, switch):
     drain_current = -data[STRAP_DRAIN]
     load_total = average(rfout**2 / pa.LOAD)
     load = measure.harmonic_power(time, rfout, pa.F0, 1, start, pa.MEASURED_PERIODS, pa.LOAD)
-    # The drain capacitance's charge at the gate's mid-rise is lost in the channel each
-    # period; the rest of the switch line is the channel's conduction and turn-off.
-    turn_on = [at for at in measure.crossings(time, data[G], supply.vdd / 2)[0] if start <= at < stop]
-    if not turn_on:
-        raise LossError("the gate never rises through half VDD in the measured periods")
-    cds = pa.F0 * float(np.mean([model.drain_charge_energy(switch, max(float(np.interp(at, time, sw)), 0.0))
-                                 for at in turn_on]))
+    # The channel's loss while the gate rises from 10 to 90 % of VDD is the drain's power
+    # over that window plus the drain capacitance's energy given up in it; the rest of the
+    # switch line is the channel on and turning off, with the straps.
+    low, high = measure.crossings(time, data[G], 0.1 * supply.vdd)[0], measure.crossings(time, data[G], 0.9 * supply.vdd)[0]
+    energies, levels = [], []
+    for begin in [at for at in low if start <= at]:
+        ends = [at for at in high if at > begin]
+        if not ends or ends[0] > stop:
+            continue
+        end = ends[0]
+        before, after = float(np.interp(begin, time, sw)), float(np.interp(end, time, sw))
+        energies.append(measure.mean(time, sw * drain_current, begin, end) * (end - begin)
+                        + model.drain_charge_energy(switch, before) - model.drain_charge_energy(switch, after))
+        levels.append(before)
+    if not energies:
+        raise LossError("the gate never rises from 10 to 90 % of VDD inside the measured periods")
+    turn_on = pa.F0 * float(np.mean(energies))
     lines = {
-        "switch_cds": cds,
-        "switch_channel": average(sw * drain_current) - cds,
+        "switch_turn_on": turn_on,
+        "switch_channel": average(sw * drain_current) - turn_on,
         "series_coil": average((x - sw) * data[COIL]),
         "choke": average((data[VDDPA] - x) * (data[CHOKE_INDUCTOR] + data[CHOKE_RESISTOR])),
         "bank": average(x * data[BANK_FEED]),
@@ -232,7 +242,7 @@ def account(data, tank, duty, cap, supply, switch):
     extra = {
         "switch_gate": average(data[G] * gate_current),
         "inductors": coils - average(data[COIL_POWER] + data[CHOKE_POWER] + data[TANK_COIL_POWER]),
-        "turn_on_v": float(np.mean([np.interp(at, time, sw) for at in turn_on])),
+        "turn_on_v": float(np.mean(levels)),
         "duty_g": float(np.mean(measure.duty_per_period(time, data[G], supply.vdd / 2, start, pa.PERIOD,
                                                         pa.MEASURED_PERIODS))),
         "straps": average(data[STRAP_DRAIN_POWER] + data[STRAP_SOURCE_POWER]),
@@ -368,9 +378,14 @@ INTRODUCTION = [
     "and as a share of the total DC power (VDD and VDDPA), where the output line is the output over "
     "the total DC power.",
 
-    "The switch line is the power that enters the drain strap from SW. It holds the channel, C_ds and "
+    "The switch's power is the power that enters the drain strap from SW. It holds the channel, C_ds and "
     "both straps, less the power that the drivers put into the switch through its gate, which stays in "
-    "the drivers' line and is given below each table. C_DC and C_P are ideal capacitors in the kit, so "
+    "the drivers' line and is given below each table. It is split at the gate's rise. The turning-on line "
+    "is the drain's power while the gate rises from 10 to 90 % of VDD, plus the energy that the drain's "
+    "junction and wiring capacitance (the law fitted for the model) gives up over that window, so it holds "
+    "the discharge of C_ds into the channel and the overlap of current and voltage at turn-on. The other "
+    "switch line is the rest of the period: conduction through R_on, the turn-off and the straps. "
+    "C_DC and C_P are ideal capacitors in the kit, so "
     "their lines only show the change of stored energy over the window. The load's whole power is its "
     "f0 line plus its harmonics line.",
 
@@ -392,6 +407,7 @@ def document(results, folder, corner, netlist):
         lines += [title, "-" * len(title), ""]
         lines += table(result)
         notes = (f"The duty at G is {result.extra['duty_g']:.3f}. "
+                 f"The drain is at {result.extra['turn_on_v']:.2f} V when the gate passes 10 % of VDD. "
                  f"The output is {measure.dbm(result.lines['load']):.2f} dBm at f0. The VDDPA power is "
                  f"{1e3 * result.pdc_vddpa:.1f} mW and the VDD power {1e3 * result.pdc_vdd:.1f} mW, "
                  f"and the closure residue is {result.residue_pct:.1e} % of the VDDPA power. "

@@ -257,9 +257,9 @@ def switch_figures(folder, header, netlist, supply):
 
 
 def drain_charge_energy(switch, volts):
-    """Energy held in the drain capacitance (junction, wiring and C_gd) charged to the voltage."""
-    v = np.linspace(0.0, volts, 200)
-    capacitance = switch["cfix"] + switch["cgd"] + switch["cj0"] * (1 + v / switch["pb"]) ** -switch["mj"]
+    """Energy held in the drain's junction and wiring capacitance charged to the voltage."""
+    v = np.linspace(0.0, max(volts, 0.0), 200)
+    capacitance = switch["cfix"] + switch["cj0"] * (1 + v / switch["pb"]) ** -switch["mj"]
     return float(np.trapezoid(capacitance * v, v))
 
 

@@ -78,10 +78,10 @@ def report(run, rst):
         "each target, and at the cap code of the most model power there. Both run at the",
         f"corner's own supply; the run folders are under ``{run}``.",
         "",
-        "=======  ======  ====  ===  ======  ==========  ==========  =======  ======  ======  ======  ======",
-        "corner   target  duty  cap  D(G)    model Pout  trans. Pout  error    model   trans.  model   trans.",
-        "                 code  code         (dBm)       (dBm)        (dB)     DE (%)  DE (%)  peak    peak",
-        "=======  ======  ====  ===  ======  ==========  ==========  =======  ======  ======  ======  ======",
+        "=======  ======  ====  ====  ======  ===========  ===========  =======  ======  ======  ======  ======",
+        "corner   target  duty  cap   D(G)    model Pout   trans. Pout  error    model   trans.  model   trans.",
+        "                 code  code          (dBm)        (dBm)        (dB)     DE (%)  DE (%)  peak    peak",
+        "=======  ======  ====  ====  ======  ===========  ===========  =======  ======  ======  ======  ======",
     ]
     for corner in CORNERS:
         try:
@@ -89,11 +89,11 @@ def report(run, rst):
         except OSError as error:
             raise SystemExit(f"modelcheck: no log for {corner}: {error}") from error
         for row in checks(log):
-            lines.append(f"{corner:<7}  {row['target']:>6.2f}  {int(row['duty']):>4}  {int(row['cap']):>3}  "
-                         f"{row['d_g']:>6.3f}  {row['model_pout']:>10.2f}  {row['pout']:>10.2f}  "
+            lines.append(f"{corner:<7}  {row['target']:>6.2f}  {int(row['duty']):>4}  {int(row['cap']):>4}  "
+                         f"{row['d_g']:>6.3f}  {row['model_pout']:>11.2f}  {row['pout']:>11.2f}  "
                          f"{row['model_pout'] - row['pout']:>+7.2f}  {row['model_de']:>6.1f}  {row['de']:>6.1f}  "
                          f"{row['model_peak']:>6.2f}  {row['peak']:>6.2f}")
-    lines += ["=======  ======  ====  ===  ======  ==========  ==========  =======  ======  ======  ======  ======",
+    lines += ["=======  ======  ====  ====  ======  ===========  ===========  =======  ======  ======  ======  ======",
               "", "Peaks are in volts: the model's over its measured periods and the transistors' over",
               "the whole run from EN rising.", ""]
     Path(rst).write_text("\n".join(lines))

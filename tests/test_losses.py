@@ -171,11 +171,16 @@ def test_codes_are_needed_for_one_point():
         losses.arguments(["--header", "h", "--netlist", "n", "--folder", "f"], {})
 
 
-def test_cds_line_takes_the_drain_voltage_at_the_gate_rise():
+def test_turn_on_line_is_the_drain_energy_given_up_while_the_gate_rises():
     data = synthetic()
+    tau = data["time"] % pa.PERIOD
+    edge = 40e-12
+    data[losses.G] = 1.8 * np.clip(np.minimum(tau / edge, (pa.PERIOD / 2 - tau) / edge), 0, 1)
+    data[losses.SW] = np.where(tau < pa.PERIOD / 2, 2.0 * np.clip(1 - tau / edge, 0, 1), 2.0)
+    data[losses.STRAP_DRAIN] = np.zeros_like(tau)
     linear = {"cfix": 1e-12, "cgd": 0.0, "cj0": 0.0, "pb": 1.0, "mj": 0.0}
     result = losses.account(data, TANK, 15, 6, SUPPLY, linear)
-    turn_on = result.extra["turn_on_v"]
-    assert turn_on == pytest.approx(1.8 - 2.0 * math.cos(0.2), abs=0.02)
-    assert result.lines["switch_cds"] == pytest.approx(pa.F0 * 0.5e-12 * max(turn_on, 0) ** 2, abs=1e-9)
-    assert abs(result.residue_pct) < 1e-6
+
+    # the gate passes 10 % at 4 ps and 90 % at 36 ps, where SW reads 1.8 and 0.2 V
+    assert result.extra["turn_on_v"] == pytest.approx(1.8, abs=0.01)
+    assert result.lines["switch_turn_on"] == pytest.approx(pa.F0 * 0.5e-12 * (1.8**2 - 0.2**2), rel=0.01)
