@@ -429,10 +429,12 @@ Model and trim
   parameter it did not know, so the run used the old law. pa now compiles the model
   from source into its own run folder, and a model deck whose log holds an
   unrecognised parameter fails.
-- **A C_ds loss estimate exceeded the switch's whole loss.** Taking 0.5 C V^2 at the
-  drain voltage when the gate passes half VDD gave 10.5 mW at duty code 9 and cap
-  code 4 at tt, where the switch takes 10.1 mW in all, because the coil's current is
-  still pulling the drain down losslessly at that point. The loss account now takes
-  the channel's loss over the gate's rise from 10 to 90 % of VDD by an energy balance
-  (the drain's power in that window plus the energy its capacitance gives up).
-
+- **A C_ds loss estimate exceeded the switch's whole loss.** Taking the drain
+  capacitance's energy at the drain voltage when the gate passes half VDD gave 10.5 mW
+  at duty code 9 and cap code 4 at tt, where the switch takes 10.1 mW in all, because
+  C_gd was counted with the drain and the coil's current is still pulling the drain
+  down losslessly at that point. An energy balance over the gate's rise fared no
+  better, since C_gd trades charge with the gate's driver (-9.8 mW). The loss account
+  now takes the energy of the drain's junction and wiring capacitance alone, at the
+  drain voltage when the gate passes the channel's threshold, and gives it as an
+  estimate beside the measured lines.

@@ -27,9 +27,13 @@ def main():
         point = points[code, cap]
         if point.pdc_vddpa_mw > 0:
             show("model", code, cap, fitted.blocks.duty[code], point)
+    errors = []
     for code in TRANSISTOR_CODES:
         result = pa.simulate(folder, code, cap, supply)
         show("transistors", code, cap, result.duty_g, result)
+        if result.pdc_vddpa_mw > 0.1 and points[code, cap].pdc_vddpa_mw > 0:
+            errors.append(abs(points[code, cap].pout_dbm - result.pout_dbm))
+    print(f"model_error_max_db = {max(errors) if errors else float('nan'):.4f}")
 
 
 def show(source, duty, cap, duty_g, point):

@@ -125,8 +125,9 @@ def vectors(tank):
 # LOSS ACCOUNT
 
 LINES = [  # key, label, drain side
-    ("switch_turn_on", "Switch turning on (C_ds discharge)", True),
-    ("switch_channel", "Switch on and turning off, straps", True),
+    ("switch_cds", "Switch C_ds discharged at turn-on", True),
+    ("switch_channel", "Switch channel (R_on, turn-off)", True),
+    ("switch_straps", "Switch straps", True),
     ("series_coil", "Series coil L", True),
     ("choke", "Choke", True),
     ("bank", "Cap bank with feed", True),
@@ -200,26 +201,19 @@ def account(data, tank, duty, cap, supply, switch):
     drain_current = -data[STRAP_DRAIN]
     load_total = average(rfout**2 / pa.LOAD)
     load = measure.harmonic_power(time, rfout, pa.F0, 1, start, pa.MEASURED_PERIODS, pa.LOAD)
-    # The channel's loss while the gate rises from 10 to 90 % of VDD is the drain's power
-    # over that window plus the drain capacitance's energy given up in it; the rest of the
-    # switch line is the channel on and turning off, with the straps.
-    low, high = measure.crossings(time, data[G], 0.1 * supply.vdd)[0], measure.crossings(time, data[G], 0.9 * supply.vdd)[0]
-    energies, levels = [], []
-    for begin in [at for at in low if start <= at]:
-        ends = [at for at in high if at > begin]
-        if not ends or ends[0] > stop:
-            continue
-        end = ends[0]
-        before, after = float(np.interp(begin, time, sw)), float(np.interp(end, time, sw))
-        energies.append(measure.mean(time, sw * drain_current, begin, end) * (end - begin)
-                        + model.drain_charge_energy(switch, before) - model.drain_charge_energy(switch, after))
-        levels.append(before)
-    if not energies:
-        raise LossError("the gate never rises from 10 to 90 % of VDD inside the measured periods")
-    turn_on = pa.F0 * float(np.mean(energies))
+    # The drain's junction and wiring capacitance is still charged when the gate passes the
+    # channel's threshold, and that energy is lost in the channel at each turn-on. C_gd's
+    # share moves through the gate's driver, so it is left in the channel's line.
+    turn_on = [at for at in measure.crossings(time, data[G], switch["vt"])[0] if start <= at < stop]
+    if not turn_on:
+        raise LossError("the gate never rises through the switch's threshold in the measured periods")
+    levels = [float(np.interp(at, time, sw)) for at in turn_on]
+    cds = pa.F0 * float(np.mean([model.drain_charge_energy(switch, level) for level in levels]))
+    straps = average(data[STRAP_DRAIN_POWER] + data[STRAP_SOURCE_POWER])
     lines = {
-        "switch_turn_on": turn_on,
-        "switch_channel": average(sw * drain_current) - turn_on,
+        "switch_cds": cds,
+        "switch_channel": average(sw * drain_current) - straps - cds,
+        "switch_straps": straps,
         "series_coil": average((x - sw) * data[COIL]),
         "choke": average((data[VDDPA] - x) * (data[CHOKE_INDUCTOR] + data[CHOKE_RESISTOR])),
         "bank": average(x * data[BANK_FEED]),
@@ -245,7 +239,6 @@ def account(data, tank, duty, cap, supply, switch):
         "turn_on_v": float(np.mean(levels)),
         "duty_g": float(np.mean(measure.duty_per_period(time, data[G], supply.vdd / 2, start, pa.PERIOD,
                                                         pa.MEASURED_PERIODS))),
-        "straps": average(data[STRAP_DRAIN_POWER] + data[STRAP_SOURCE_POWER]),
         "vdd_pad": average((data[VDD_SOURCE] - data[VDD]) * vdd_current),
     }
     return Account(duty, cap, supply.vdd, supply.vddpa, pdc_vdd, pdc_vddpa, lines, extra)
@@ -279,7 +272,6 @@ def figures(result):
         ("vddpa_sum_pct", f"{result.vddpa_sum_pct:.3f}"),
         ("total_sum_pct", f"{result.total_sum_pct:.3f}"),
         ("switch_gate_mw", f"{1e3 * result.extra['switch_gate']:.3f}"),
-        ("straps_mw", f"{1e3 * result.extra['straps']:.3f}"),
         ("inductors_mw", f"{1e3 * result.extra['inductors']:.3f}"),
         ("duty_g", f"{result.extra['duty_g']:.4f}"),
         ("vdd_pad_mw", f"{1e3 * result.extra['vdd_pad']:.3f}"),
@@ -378,13 +370,12 @@ INTRODUCTION = [
     "and as a share of the total DC power (VDD and VDDPA), where the output line is the output over "
     "the total DC power.",
 
-    "The switch's power is the power that enters the drain strap from SW. It holds the channel, C_ds and "
-    "both straps, less the power that the drivers put into the switch through its gate, which stays in "
-    "the drivers' line and is given below each table. It is split at the gate's rise. The turning-on line "
-    "is the drain's power while the gate rises from 10 to 90 % of VDD, plus the energy that the drain's "
-    "junction and wiring capacitance (the law fitted for the model) gives up over that window, so it holds "
-    "the discharge of C_ds into the channel and the overlap of current and voltage at turn-on. The other "
-    "switch line is the rest of the period: conduction through R_on, the turn-off and the straps. "
+    "The three switch lines add up to the power that enters the switch's drain strap from SW. The power "
+    "that the drivers put into the switch through its gate is not in them: it stays in the drivers' line "
+    "and is given below each table. The straps' line is the power in their resistors. The C_ds line is an estimate: "
+    "the energy that the drain's junction and wiring capacitance (the law fitted for the model) holds "
+    "when the gate rises through the channel's threshold, once a period. The channel's line is the "
+    "rest, conduction through R_on and the turn-off, with C_gd's share of the turn-on. "
     "C_DC and C_P are ideal capacitors in the kit, so "
     "their lines only show the change of stored energy over the window. The load's whole power is its "
     "f0 line plus its harmonics line.",
@@ -407,11 +398,11 @@ def document(results, folder, corner, netlist):
         lines += [title, "-" * len(title), ""]
         lines += table(result)
         notes = (f"The duty at G is {result.extra['duty_g']:.3f}. "
-                 f"The drain is at {result.extra['turn_on_v']:.2f} V when the gate passes 10 % of VDD. "
+                 f"The drain is at {result.extra['turn_on_v']:.2f} V when the gate passes the threshold. "
                  f"The output is {measure.dbm(result.lines['load']):.2f} dBm at f0. The VDDPA power is "
                  f"{1e3 * result.pdc_vddpa:.1f} mW and the VDD power {1e3 * result.pdc_vdd:.1f} mW, "
                  f"and the closure residue is {result.residue_pct:.1e} % of the VDDPA power. "
-                 f"The straps take {1e3 * result.extra['straps']:.2f} mW of the switch line. The gate "
+                 f"The gate "
                  f"takes {1e3 * result.extra['switch_gate']:.2f} mW from the drivers into the switch, "
                  f"and the VDD pad takes {1e3 * result.extra['vdd_pad']:.2f} mW of the drivers' line. "
                  f"The three coil lines hold {1e3 * result.extra['inductors']:.2f} mW in their ideal "

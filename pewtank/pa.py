@@ -242,6 +242,7 @@ def model_grids(folder, supplies):
               f"I_sat {1e3 * fitted.blocks.switch['isat']:.1f} mA, C_ds {1e12 * fitted.c_ds:.3f} pF at 0 V, "
               f"source edges {1e12 * fitted.source['rise']:.1f} and {1e12 * fitted.source['fall']:.1f} ps, "
               f"dead duty codes {[d for d, source in enumerate(fitted.duty_source) if source is None]}")
+        print(f"# model parameters at {supply}: " + model.model_card(fitted.parameters(trim.DUTY_CODES[-1])))
         grids[supply] = model.simulate(folder, fitted, header, netlist, top_level(0, 0, supply), osdi, pairs)
         model.write_grid(folder / model.grid_name(supply), grids[supply])
     return grids

@@ -57,7 +57,9 @@ def curve_points(folder, corner):
     for line in log.splitlines():
         if line.startswith("curve "):
             fields = dict(re.findall(r"(\w+)=(\S+)", line))
-            rows.append((fields["source"], int(fields["duty"]), float(fields["pout"]), float(fields["de"])))
+            # a code that gives no pulse at G has no output to plot
+            if float(fields["de"]) > 0:
+                rows.append((fields["source"], int(fields["duty"]), float(fields["pout"]), float(fields["de"])))
     if not any(source == "transistors" for source, *_ in rows) or not any(source == "model" for source, *_ in rows):
         raise SystemExit(f"plots: the dutycurve log of {corner} lacks model or transistor points")
     return rows
@@ -78,6 +80,7 @@ def duty_curves(folder):
     power.set_ylim(bottom=10)
     efficiency.axhline(40, color="grey", linewidth=0.8)
     for axis, label in ((power, "output power (dBm)"), (efficiency, "drain efficiency (%)")):
+        axis.set_xticks(range(0, 16, 3))
         axis.set_xlabel("duty code")
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)

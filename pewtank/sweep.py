@@ -96,16 +96,21 @@ def report(run, rst):
     if temperatures != [-40, 25, 85]:
         raise SystemExit(f"sweep: the runs cover {temperatures} C, not -40, 25 and 85 C")
 
+    # the nominal point is in both sweeps; keep it once
+    unique = {}
+    for row in rows:
+        unique.setdefault((row["source"], row["temp"], row["vdd"], row["load"]), row)
+    rows = list(unique.values())
+
     def table(title, selected, key, label):
-        lines = [title, "-" * len(title), "",
-                 "=====  ======  ======  =========  ======  ======  =========",
-                 f"temp   {label:<6}  source  Pout       DE      peak    ",
-                 "(C)                    (dBm)      (%)     (V)",
-                 "=====  ======  ======  =========  ======  ======  ========="]
+        rule = "=====  ======  ===========  =====  =====  ====="
+        lines = [title, "-" * len(title), "", rule,
+                 f"temp   {label:<6}  source       Pout   DE     peak",
+                 "(C)                         (dBm)  (%)    (V)", rule]
         for row in sorted(selected, key=lambda r: (r["temp"], r[key], r["source"])):
-            lines.append(f"{row['temp']:>5}  {row[key]:>6g}  {row['source'][:6]:<6}  {row['pout']:>9.2f}  "
-                         f"{row['de']:>6.1f}  {row['peak']:>6.2f}")
-        lines += ["=====  ======  ======  =========  ======  ======  =========", ""]
+            lines.append(f"{row['temp']:>5}  {row[key]:>6g}  {row['source']:<11}  {row['pout']:>5.2f}  "
+                         f"{row['de']:>5.1f}  {row['peak']:>5.2f}")
+        lines += [rule, ""]
         return lines
 
     lines = [
@@ -119,7 +124,8 @@ def report(run, rst):
         "temperature and the load move. Model rows come from the Verilog-A model with its",
         "parameters fitted at that temperature and supply; transistor rows from the whole",
         "circuit with the extracted switch, bank and final stages. The model's peak is over its",
-        "measured periods, the transistors' over the whole run.",
+        "measured periods, the transistors' over the whole run. The transistors at 25 C, 1.8 V",
+        "and 50 ohm are the trim table's tt row.",
         "",
     ]
     lines += table("Supply", [r for r in rows if r["load"] == pa.LOAD], "vdd", "VDD")

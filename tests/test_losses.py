@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
 TANK = losses.Tank(("@c.xpa.xtank.xcdc0.c1[i]", "@c.xpa.xtank.xcdc1.c1[i]"), ("@c.xpa.xtank.xcp0.c1[i]",))
 SUPPLY = Supply(1.8, 1.8)
-SWITCH = {"cfix": 0.15e-12, "cgd": 0.54e-12, "cj0": 0.26e-12, "pb": 0.55, "mj": 0.42}
+SWITCH = {"cfix": 0.15e-12, "cgd": 0.54e-12, "cj0": 0.26e-12, "pb": 0.55, "mj": 0.42, "vt": 0.82}
 
 
 def synthetic():
@@ -171,16 +171,17 @@ def test_codes_are_needed_for_one_point():
         losses.arguments(["--header", "h", "--netlist", "n", "--folder", "f"], {})
 
 
-def test_turn_on_line_is_the_drain_energy_given_up_while_the_gate_rises():
+def test_cds_line_takes_the_drain_voltage_at_the_threshold():
     data = synthetic()
     tau = data["time"] % pa.PERIOD
     edge = 40e-12
     data[losses.G] = 1.8 * np.clip(np.minimum(tau / edge, (pa.PERIOD / 2 - tau) / edge), 0, 1)
     data[losses.SW] = np.where(tau < pa.PERIOD / 2, 2.0 * np.clip(1 - tau / edge, 0, 1), 2.0)
-    data[losses.STRAP_DRAIN] = np.zeros_like(tau)
-    linear = {"cfix": 1e-12, "cgd": 0.0, "cj0": 0.0, "pb": 1.0, "mj": 0.0}
+    linear = {"cfix": 1e-12, "cgd": 0.5e-12, "cj0": 0.0, "pb": 1.0, "mj": 0.0, "vt": 0.9}
     result = losses.account(data, TANK, 15, 6, SUPPLY, linear)
 
-    # the gate passes 10 % at 4 ps and 90 % at 36 ps, where SW reads 1.8 and 0.2 V
-    assert result.extra["turn_on_v"] == pytest.approx(1.8, abs=0.01)
-    assert result.lines["switch_turn_on"] == pytest.approx(pa.F0 * 0.5e-12 * (1.8**2 - 0.2**2), rel=0.01)
+    # the gate passes 0.9 V at 20 ps, where SW reads 1.0 V; C_gd is left out
+    assert result.extra["turn_on_v"] == pytest.approx(1.0, abs=0.01)
+    assert result.lines["switch_cds"] == pytest.approx(pa.F0 * 0.5e-12 * 1.0**2, rel=0.02)
+    assert result.lines["switch_straps"] > 0
+    assert abs(result.residue_pct) < 1e-6
