@@ -1,12 +1,11 @@
 """Model against transistors at duty ratios of about 0.32, 0.40 and 0.46, as the study bench modelcheck."""
 
-import argparse
 import os
 import re
 import sys
 from pathlib import Path
 
-from pewtank import model, pa, trim
+from pewtank import model, pa, study, trim
 
 TARGETS = (0.32, 0.40, 0.46)
 CORNERS = ("tt", "ss_hot")
@@ -100,16 +99,7 @@ def report(run, rst):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--report", type=Path, help="output folder of signoff sim modelcheck")
-    parser.add_argument("--rst", type=Path)
-    args = parser.parse_args(argv)
-    if args.report:
-        if not args.rst:
-            raise SystemExit("modelcheck: --report needs --rst")
-        report(args.report, args.rst)
-    else:
-        bench()
+    study.main(argv, "modelcheck", __doc__, bench, report)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Output power and drain efficiency against supply, temperature and load at the trimmed codes, as the study bench sweep."""
 
-import argparse
 import csv
 import os
 import re
 import sys
 from pathlib import Path
 
-from pewtank import model, pa
+from pewtank import model, pa, study
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = ROOT / "benches" / "trim_table.csv"
@@ -134,16 +133,7 @@ def report(run, rst):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--report", type=Path, help="output folder of signoff sim sweep")
-    parser.add_argument("--rst", type=Path)
-    args = parser.parse_args(argv)
-    if args.report:
-        if not args.rst:
-            raise SystemExit("sweep: --report needs --rst")
-        report(args.report, args.rst)
-    else:
-        bench()
+    study.main(argv, "sweep", __doc__, bench, report)
 
 
 if __name__ == "__main__":
