@@ -40,7 +40,9 @@ def main(report_path):
             print(f"  {bench.name}: no run folder with a log")
             continue
         longest = max(times, key=lambda item: item[1])
-        print(f"  {bench.name}: {len(times)} runs, longest {longest[1]:.0f} s ({longest[0]})")
+        total = sum(seconds for _, seconds in times)
+        print(f"  {bench.name}: {len(times)} runs, {total / 60:.1f} min in all, longest {longest[1]:.0f} s "
+              f"({longest[0]})")
     return 0
 
 
