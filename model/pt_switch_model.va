@@ -30,10 +30,10 @@ module pt_switch_model(d, s);
     parameter real goff = 1e-9 from [0:inf);
 
     // CAPACITANCES
-    parameter real cgs = 1.4e-12 from [0:inf);     // gate to source with the channel off
-    parameter real cgd = 0.54e-12 from [0:inf);    // and gate to drain
-    parameter real cch = 1.0e-12 from [0:inf);     // channel, gate capacitance on less off
-    parameter real spread = 0.1 from (0:inf);      // width of the channel charge's onset
+    parameter real cgs = 1.4e-12 from [0:inf);      // gate to source with the channel off
+    parameter real cgd = 0.54e-12 from [0:inf);     // and gate to drain
+    parameter real cch = 1.0e-12 from [0:inf);      // channel, gate capacitance on less off
+    parameter real spread = 0.1 from (0:inf);       // width of the channel charge's onset
     parameter real cfix = 0.1e-12 from [0:inf);     // drain wiring and other bias-independent parts
     parameter real cj0 = 0.3e-12 from [0:inf);      // drain junction at zero bias
     parameter real pb = 0.8 from (0:inf);

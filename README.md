@@ -102,17 +102,23 @@ The project needs these tools on the machine:
   signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
   `signoff/pending`.
 - ngspice (45 was used), with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
+- OpenVAF, which the `pa` bench calls to compile the Verilog-A switch model
+  (`model/pt_switch_model.va`) into its own run folder.
 - Magic, which builds the drawn blocks from their scripts in `layout/` (`make layout`
   writes `build/layout/*.gds` and, next to each, the extracted netlist that the whole
   circuit simulates), and netgen, which signoff calls for LVS.
-- Python 3.11 with NumPy and pytest (`requirements.txt`); `make layout-plots` also
-  needs KLayout's Python module (`$PYTHON_EXE`).
+- Python 3.11 with NumPy and pytest, and matplotlib for `make plots` (`requirements.txt`);
+  `make layout-plots` also needs KLayout's Python module (`$PYTHON_EXE`).
 
 Other targets: `make design` prints the closed-form design, `make switch`, `make final`,
 `make capbank`, `make dutygen` and `make duty` run one bench at `CORNER` (default tt),
 `make corners` runs the trimmed whole circuit at every corner, `make crossings` runs the
-block benches at the corners outside the locked set into `doc/crossings.rst`, and `make plots` redraws
-the datasheet plots from the run folders of a sign-off run (it also needs matplotlib).
+block benches at the corners outside the locked set into `doc/crossings.rst`. The model's
+records run outside CI, each on the sign-off's benches: `make trim-table` (the `pa` bench
+at every corner into `doc/trim_table.rst` and `benches/trim_table.csv`), `make
+model-check` (`doc/model_check.rst`), `make sweeps` (`doc/sweeps.rst`), `make losses`
+(`doc/losses.rst`) and `make duty-curves`, after which `make plots` redraws the
+datasheet's plots.
 
 ## Pins
 
@@ -133,9 +139,10 @@ the datasheet plots from the run folders of a sign-off run (it also needs matplo
 |---|---|
 | `spice/` | one subcircuit a file: the blocks, the coils and the two levels `pewtank_core` and `pewtank` |
 | `layout/` | one Magic script a drawn block (`pt_switch`, `pt_capbank`, `pt_final`), the flat extraction with merged fingers that the whole circuit simulates (`extract.tcl`) and the plot renderer |
-| `benches/` | ngspice decks of the block benches, the duty bench and the stopped-clock and enable benches |
-| `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` trim bench, the duty sweep and the transient figures |
+| `benches/` | ngspice decks of the block benches, the duty bench and the stopped-clock and enable benches, and the trim table's codes |
+| `model/` | the Verilog-A switch model, the block decks that fit its parameters and the configuration of the study benches outside CI |
+| `pewtank/` | the closed-form synthesis, the waveform measurements, the `pa` bench, the model and its fits, the trim search, the duty sweep, the transient figures, the loss account and the study benches |
 | `signoff/` | the sign-off configurations (`pewtank`, `pt_switch`, `pt_capbank`, `pt_final`), the locked limits and the list of open items |
 | `crossings/` | the configuration that adds the crossing corners to the whole one, for `make crossings` outside CI |
-| `tests/` | unit tests of the synthesis, the measurements, the trim and the bench scripts; `tests/faults/` holds the planted faults |
-| `doc/` | datasheet, design review table and the record of design failures |
+| `tests/` | unit tests of the synthesis, the measurements, the model, the trim and the bench scripts; `tests/faults/` holds the planted faults |
+| `doc/` | datasheet, design review table, the record of design failures and the generated tables of the model's records |
