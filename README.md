@@ -39,18 +39,21 @@ from their own configurations, on extracted netlists. The whole configuration en
 SIGNOFF OPEN, with the rows that miss listed in `signoff/pending`, and `pt_switch`,
 `pt_capbank` and `pt_final` end in SIGNOFF PASS.
 
-Whole circuit after trim (`pa` bench; the peak at 1.89 V with the corner's codes):
+Whole circuit after trim (`pa` bench; the peak at 1.89 V with the corner's codes). The
+model rows are the Verilog-A model at the same codes and supply, fitted in the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
-| duty code, cap code | 15, 6 | 15, 3 | 15, 3 | 5, 7 | |
-| output power (dBm) | 16.04 | 15.46 | 14.14 | 16.97 | at least 16 at tt, 14 elsewhere |
-| drain efficiency (%) | 45.7 | 48.9 | 46.7 | 66.2 | at least 30 |
-| peak V_ds at 1.89 V (V) | 4.82 | 4.58 | 4.54 | 4.66 | at most 5.0 |
-| duty at G | 0.510 | 0.570 | 0.508 | 0.397 | |
-| total DC power (mW) | 164.3 | | | | at most 320 at tt |
-| VDD power (mW) | 76.4 | 70.2 | 68.2 | 86.5 | |
+| duty code, cap code | 14, 5 | 15, 2 | 15, 2 | 6, 7 | |
+| output power (dBm) | 16.17 | 15.54 | 14.38 | 17.14 | at least 16 at tt, 14 elsewhere |
+| output power, model (dBm) | 16.29 | 15.71 | 14.57 | 17.20 | within 0.5 dB |
+| drain efficiency (%) | 51.7 | 51.9 | 52.2 | 64.4 | at least 30 |
+| peak V_ds at 1.89 V (V) | 4.90 | 4.77 | 4.69 | 4.81 | at most 5.0 |
+| duty at G | 0.502 | 0.575 | 0.513 | 0.424 | |
+| total DC power (mW) | 155.8 | 139.4 | 120.6 | 165.9 | at most 320 at tt |
+| VDD power (mW) | 75.7 | 70.5 | 68.1 | 85.6 | |
 | VDDG 10 to 90 % rise (ns) | | 28.7 | | 16.8 | at least 16 |
+| whole-circuit runs of the trim | 3 | 2 | 2 | 2 | at most 10 |
 
 Duty bench, and the transient benches at 1.89 V:
 
@@ -74,18 +77,38 @@ Over the 20 fixed seeds at tt the lowest duty is at most 0.281, the highest at l
 | G rise / fall (ps) | | | 38.8 / 36.1 | | `final` bench, extracted final stages and switch, `signoff run signoff/pt_final.toml` |
 | bank span (pF) / lowest Q | 3.87 / 30.8 | 4.50 / 29.4 | 4.47 / 20.4 | 3.29 / 47.8 | `capbank` bench, extracted, `signoff run signoff/pt_capbank.toml` |
 
-Output power at tt meets 16 dBm with 0.04 dB to spare. Extraction cost little of it:
-the trimmed output at tt went from 16.055 dBm on the schematic bank and final stages
-to 16.049 dBm with the extracted bank and 16.043 dBm with the extracted final stages
-as well. The switch's R_on at ss_hot, the duty step at ss_cold, the restart peak
-with the clock held high at ff_cold and the late restart at ss_hot miss, and
-`signoff/pending` gives each with its attempts. The duty generator is drawn on the
-branch `draw-duty`, but is not yet simulated in the whole circuit, whose run it slows
-3.5 times. The whole `bash .ci/run` took 14.9 minutes on 8 cores and 103 minutes of
-CPU time. The datasheet is `doc/datasheet.rst` (its figures are still those of the
-first cut), the review table `doc/design_review.rst`, the record of design failures
-`doc/failures.rst` and the crossings `doc/crossings.rst`. Layout plots of the drawn
-blocks are in `doc/plots`.
+Output power at tt meets 16 dBm with 0.17 dB to spare. The trim is now guided by the
+Verilog-A model: it searches all 128 code pairs and two to four transistor runs settle
+the duty code, where the direct search took nine or ten runs and stopped at 16.04 dBm
+(duty code 15, cap code 6). The model agrees with the transistors within 0.06 to
+0.19 dB at the trimmed codes. The switch's R_on at ss_hot, the duty step at ss_cold,
+the restart peak with the clock held high at ff_cold and the late restart at ss_hot
+miss, and `signoff/pending` gives each with its attempts. The duty generator is drawn
+on a branch that never reached the main line, and is not yet simulated in the whole
+circuit, whose run it slows 3.5 times. The planted faults are caught: the half-switch
+fault by `pout_typical` (13.42 dBm with one row of fingers), the bank's swapped
+buffers by `capbank_monotonic` and the switch's missing drain vias by LVS.
+
+The whole `bash .ci/run` of that clean clone took 12.6 minutes on 8 cores and 61
+minutes of CPU time (`time`, user). Each bench's runs, each on one thread, summed
+from the run folders (`pewtank/bench_times.py`):
+
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| pewtank | pa (trim and whole circuit, model included) | 8 | 23.0 |
+| pewtank | duty (4 corners and 20 seeds) | 24 | 22.1 |
+| pewtank | enable, stopclk_high, stopclk_low | 6 | 6.5 |
+| pewtank | switch, final, capbank, dutygen | 13 | 0.8 |
+| pewtank | planted fault (layout and pa at tt) | 1 | about 4 |
+| pt_capbank | capbank, extracted, and its fault | 4 | 7.5 |
+| pt_final, pt_switch | final, switch, extracted | 5 | 0.5 |
+
+The rest of the 61 minutes is layout, extraction, DRC and LVS. The datasheet is
+`doc/datasheet.rst`, with the loss table, the model and the trim; the review table is
+`doc/design_review.rst`, the record of design failures `doc/failures.rst`, the
+crossings `doc/crossings.rst`, and the model's records `doc/trim_table.rst`,
+`doc/model_check.rst`, `doc/sweeps.rst` and `doc/losses.rst`. Plots are in
+`doc/plots`.
 
 ## Set-up
 
