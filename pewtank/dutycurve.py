@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from pewtank import model, pa, sweep, trim
+from pewtank import model, pa, trim, trimtable
 
 TRANSISTOR_CODES = (6, 9, 12, 15)
 
@@ -14,7 +14,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = pa.bench_supply()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    duty, cap = sweep.trimmed_codes(corner)
+    duty, cap = trimtable.trimmed_codes(corner)
     print(f"# {corner} at {supply}, trimmed codes: duty {duty}, cap {cap}")
     try:
         osdi = model.compile_switch(folder)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pewtank import measure, model, pa, spice, sweep
+from pewtank import measure, model, pa, spice, trim, trimtable
 
 CLOSURE_LIMIT_PCT = 1.0   # VDDPA power against the sum of its own lines
 SHARE_LIMIT_PP = 1.0      # each share column against 100 %
@@ -292,11 +292,7 @@ def read_run(path, names):
 
 def deck(duty, cap, supply, header, netlist, wave, names):
     """The deck of pewtank.pa with this module's vectors saved and written."""
-    text = pa.deck(duty, cap, supply, header, netlist, wave)
-    plain = " ".join(pa.VECTORS)
-    if text.count(plain) != 2:
-        raise LossError("the deck of pewtank.pa no longer lists its vectors in .save and wrdata")
-    return text.replace(plain, " ".join(names))
+    return pa.deck(duty, cap, supply, header, netlist, wave, vectors=names)
 
 
 def simulate(folder, duty, cap, supply, header, netlist, switch):
@@ -429,8 +425,8 @@ BENCH = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SI
 
 def arguments(argv, environment=os.environ):
     parser = argparse.ArgumentParser(prog="python3 -m pewtank.losses")
-    parser.add_argument("--duty", type=int, choices=pa.DUTY_CODES)
-    parser.add_argument("--cap", type=int, choices=pa.CAP_CODES)
+    parser.add_argument("--duty", type=int, choices=trim.DUTY_CODES)
+    parser.add_argument("--cap", type=int, choices=trim.CAP_CODES)
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--folder")
@@ -479,7 +475,7 @@ def main(argv=None):
 
         corner = corner_name(options.header)
         results = []
-        for duty, cap in (sweep.trimmed_codes(corner), DESIGN_POINT):
+        for duty, cap in (trimtable.trimmed_codes(corner), DESIGN_POINT):
             result = simulate(options.folder, duty, cap, supply, options.header, options.netlist, switch)
             print(f"# duty code {duty}, cap code {cap}: closure residue {result.residue_pct:.3e} %")
             check(result)

@@ -59,6 +59,11 @@ def compile_switch(folder):
     return target
 
 
+def supply_tag(supply):
+    """Both supplies in a file name."""
+    return f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
+
+
 def run_deck(folder, name, text, osdi=None):
     try:
         log = spice.run(folder, name, text, osdi=osdi)
@@ -229,7 +234,7 @@ class Blocks:
 def switch_figures(folder, header, netlist, supply):
     """Channel law and capacitances of the switch from its block deck at the supply."""
     folder = Path(folder)
-    tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
+    tag = supply_tag(supply)
     text = spice.block_deck((DECKS / "switch.sp").read_text(), header, netlist, supply)
     log = run_deck(folder, f"switch_{tag}", text)
     curves = {}
@@ -266,7 +271,7 @@ def drain_charge_energy(switch, volts):
 def block_decks(folder, header, netlist, supply):
     """Run the four block decks at the supply; returns their figures."""
     folder = Path(folder)
-    tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
+    tag = supply_tag(supply)
 
     def deck(name):
         return spice.block_deck((DECKS / f"{name}.sp").read_text(), header, netlist, supply)
@@ -371,7 +376,7 @@ def hold_runs(folder, osdi, parameters, supply, trials, tag):
 def calibrate_source(folder, osdi, blocks):
     """Source edges that give the chain's G edges, and the source duty for each code."""
     supply, parameters, height = blocks.supply, blocks.switch, blocks.height
-    tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}"
+    tag = supply_tag(supply)
     start, stop = (HOLD_PERIODS - 4) * PERIOD, HOLD_PERIODS * PERIOD
     waves = hold_runs(folder, osdi, parameters, supply, [(e, e, HOLD_DUTY) for e in EDGE_TRIALS], tag)
     rises, falls = [], []
@@ -558,7 +563,7 @@ def simulate(folder, model, header, netlist, top, osdi, pairs, load=LOAD):
     """
     folder = Path(folder)
     supply = model.supply
-    tag = f"{supply.vdd:.2f}_{supply.vddpa:.2f}_{load:g}"
+    tag = f"{supply_tag(supply)}_{load:g}"
     live = [(d, c) for d, c in pairs if model.duty_source[d] is not None]
     points = {(d, c): dead_point(d, c, supply) for d, c in pairs if model.duty_source[d] is None}
     if live:
@@ -614,4 +619,4 @@ def read_grid(path):
 
 
 def grid_name(supply):
-    return f"model_grid_{supply.vdd:.2f}_{supply.vddpa:.2f}.csv"
+    return f"model_grid_{supply_tag(supply)}.csv"

@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pewtank import measure, model, spice, trim
-from pewtank.trim import CAP_CODES, DUTY_CODES  # noqa: F401  (code ranges, also for the other benches)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pewtank.limits.toml"
@@ -87,17 +86,9 @@ class Supply:
 PEAK_SUPPLY = Supply(1.89, 1.89)  # the peak row is judged with both supplies here
 
 
-@dataclass
-class Result:
-    duty_code: int
-    cap_code: int
-    vdd: float
-    vddpa: float
-    pout_dbm: float
-    drain_efficiency_pct: float
-    vds_peak_v: float
-    pdc_vdd_mw: float
-    pdc_vddpa_mw: float
+@dataclass(frozen=True)
+class Result(model.Point):
+    """The model's figures of a code pair, and those that only a whole-circuit run gives."""
     h2_rejection_db: float
     duty_g: float
     bank_float_min_v: float = 0.0
@@ -110,13 +101,8 @@ class Result:
         return Supply(self.vdd, self.vddpa)
 
     @property
-    def pdc_total_mw(self):
-        return self.pdc_vdd_mw + self.pdc_vddpa_mw
-
-    @property
     def pout_over_pdc_pct(self):
         return 100 * 10 ** (self.pout_dbm / 10) / self.pdc_total_mw
-
 
 
 def corner_supply(corner, limits=LIMITS):
@@ -167,10 +153,10 @@ def top_level(duty, cap, supply, load=LOAD):
                       codes=code_sources(duty, cap, supply.vdd), load=load)
 
 
-def deck(duty, cap, supply, header, netlist, wave, load=LOAD):
+def deck(duty, cap, supply, header, netlist, wave, load=LOAD, vectors=VECTORS):
     return DECK.format(duty=duty, cap=cap, header=header, netlist=netlist, root=ROOT,
                        top=top_level(duty, cap, supply, load),
-                       stop=SETTLE + MEASURED_PERIODS * PERIOD + STOP_MARGIN, wave=wave, vectors=" ".join(VECTORS))
+                       stop=SETTLE + MEASURED_PERIODS * PERIOD + STOP_MARGIN, wave=wave, vectors=" ".join(vectors))
 
 
 def simulate(folder, duty, cap, supply, load=LOAD):

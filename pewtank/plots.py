@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from pewtank import measure, pa, sweep  # noqa: E402
+from pewtank import measure, pa, trimtable  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
@@ -70,7 +70,7 @@ def duty_curves(folder):
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100)
     for corner in CORNERS:
         rows = curve_points(folder, corner)
-        _, cap = sweep.trimmed_codes(corner)
+        _, cap = trimtable.trimmed_codes(corner)
         for source, style in (("model", "-"), ("transistors", "o")):
             chosen = [row for row in rows if row[0] == source]
             label = f"{corner}, cap {cap}" if source == "model" else None

@@ -1,15 +1,12 @@
 """Output power and drain efficiency against supply, temperature and load at the trimmed codes, as the study bench sweep."""
 
-import csv
 import os
 import re
 import sys
 from pathlib import Path
 
-from pewtank import model, pa, study
+from pewtank import model, pa, study, trimtable
 
-ROOT = Path(__file__).resolve().parent.parent
-CODES = ROOT / "benches" / "trim_table.csv"
 SUPPLIES = (1.71, 1.80, 1.89)
 LOADS = (25.0, 35.0, 50.0, 71.0, 100.0)   # VSWR 2 at both ends, resistive
 NOMINAL = 1.80
@@ -19,28 +16,12 @@ TRANSISTOR_POINTS = {25: [(1.71, 50.0), (1.89, 50.0), (1.80, 25.0), (1.80, 100.0
 OTHER_TEMPERATURE_POINTS = [(1.80, 50.0)]
 
 
-def trimmed_codes(corner, path=CODES):
-    """Duty and cap codes of the corner from the trim table."""
-    try:
-        with open(path) as handle:
-            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
-    except OSError as error:
-        raise SystemExit(f"sweep: cannot read the trim table: {error}") from error
-    for row in rows:
-        if row.get("corner") == corner:
-            try:
-                return int(row["duty_code"]), int(row["cap_code"])
-            except (KeyError, ValueError) as error:
-                raise SystemExit(f"sweep: the trim table's row for {corner} is not two codes") from error
-    raise SystemExit(f"sweep: the trim table has no row for {corner}")
-
-
 def bench():
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = round(float(os.environ["SIGNOFF_TEMP"]))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    duty, cap = trimmed_codes(corner)
+    duty, cap = trimtable.trimmed_codes(corner)
     print(f"# {corner} at {temperature} C, trimmed codes: duty {duty}, cap {cap}")
     try:
         osdi = model.compile_switch(folder)

@@ -54,7 +54,8 @@ def passes(result):
 class Confirm:
     """Transistor runs at the peak supply that settle the duty code at the model's cap code.
 
-    The first run takes the middle of the model's three-code range. While the runs pass,
+    The first run takes the model's duty code, the middle of its three-code range away
+    from the ends of the code range. While the runs pass,
     the next code up is tried, and while they break the peak, the next code down, past the
     range's ends where needed, because the model can miss the peak by a code or two. A run
     below the efficiency floor has lost its pulses and its peak is only a start-up peak, so
@@ -73,8 +74,7 @@ class Confirm:
         return self.results[duty, cap]
 
     def search(self, duty, cap):
-        middle = duty_range(duty)[1] if duty not in (DUTY_CODES[0], DUTY_CODES[-1]) else duty
-        code = middle
+        code = duty
         step = None
         while len(self.results) < self.budget and code in DUTY_CODES:
             result = self.at(code, cap)

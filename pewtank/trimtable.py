@@ -1,6 +1,7 @@
 """The trim table: each corner's trimmed codes and the model's figures over every code pair, from pa runs."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 from pewtank import model, pa, trim
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CODES = pa.ROOT / "benches" / "trim_table.csv"
 FIGURES = ("pout_dbm", "drain_efficiency_pct", "vds_peak_v", "duty_g", "model_error_db", "trim_runs")
 
 
@@ -55,6 +57,22 @@ def corner_result(folder, corner):
     return {"corner": corner, "supply": own, "duty_code": int(figures["duty_code"]),
             "cap_code": int(figures["cap_code"]), "figures": figures, "grids": grids,
             "peak": peak["vds_peak_v"]}
+
+
+def trimmed_codes(corner, path=CODES):
+    """Duty and cap codes of the corner from the trim table."""
+    try:
+        with open(path) as handle:
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    except OSError as error:
+        raise SystemExit(f"trimtable: cannot read the trim table: {error}") from error
+    for row in rows:
+        if row.get("corner") == corner:
+            try:
+                return int(row["duty_code"]), int(row["cap_code"])
+            except (KeyError, ValueError) as error:
+                raise SystemExit(f"trimtable: the trim table's row for {corner} is not two codes") from error
+    raise SystemExit(f"trimtable: the trim table has no row for {corner}")
 
 
 # TABLES

@@ -156,7 +156,7 @@ def fake_grids(supplies_seen):
         return {supply: {(duty, cap): pa.model.Point(duty, cap, supply.vdd, supply.vddpa,
                                                      15.05 + 0.1 * duty - 0.1 * (cap - 4) ** 2, 55.0,
                                                      (4.12 + 0.1 * duty) * supply.vddpa / 1.89, 60.0, 70.0)
-                         for duty in pa.DUTY_CODES for cap in pa.CAP_CODES}
+                         for duty in pa.trim.DUTY_CODES for cap in pa.trim.CAP_CODES}
                 for supply in supplies}
     return grids
 

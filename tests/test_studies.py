@@ -1,23 +1,23 @@
 import pytest
 
-from pewtank import modelcheck, sweep, trim
+from pewtank import modelcheck, sweep, trim, trimtable
 from pewtank.model import Point
 
 
 def test_trimmed_codes_by_corner_name(tmp_path):
     path = tmp_path / "codes.csv"
     path.write_text("# generated\ncorner,duty_code,cap_code\ntt,14,5\nss_hot,15,2\n")
-    assert sweep.trimmed_codes("ss_hot", path) == (15, 2)
+    assert trimtable.trimmed_codes("ss_hot", path) == (15, 2)
     with pytest.raises(SystemExit, match="no row for ff_cold"):
-        sweep.trimmed_codes("ff_cold", path)
+        trimtable.trimmed_codes("ff_cold", path)
     path.write_text("corner,duty_code,cap_code\ntt,fourteen,5\n")
     with pytest.raises(SystemExit, match="not two codes"):
-        sweep.trimmed_codes("tt", path)
+        trimtable.trimmed_codes("tt", path)
 
 
 def test_missing_trim_table_fails(tmp_path):
     with pytest.raises(SystemExit, match="cannot read"):
-        sweep.trimmed_codes("tt", tmp_path / "none.csv")
+        trimtable.trimmed_codes("tt", tmp_path / "none.csv")
 
 
 def test_sweep_points_and_a_garbled_line():
