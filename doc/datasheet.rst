@@ -13,7 +13,7 @@ Every figure below names the run that made it and whether it comes from the Veri
 model, the schematic or extracted layout. "Extracted" means the whole circuit with the
 extracted switch, cap bank and final stages and the schematic duty generator and
 predriver, with the straps' and the bank feed's resistances estimated from the drawn
-geometry. The runs are make targets on the sign-off's own benches:
+geometry. The runs are on the sign-off's own benches, all but the last as make targets:
 
 - trim-table run: ``make trim-table``, the ``pa`` bench at every corner and at 1.89 V
   (``doc/trim_table.rst``).
@@ -21,6 +21,9 @@ geometry. The runs are make targets on the sign-off's own benches:
 - model-check run: ``make model-check`` at tt and ss_hot (``doc/model_check.rst``).
 - sweeps run: ``make sweeps`` at tt, -40, 25 and 85 C (``doc/sweeps.rst``).
 - duty-curves run: ``make duty-curves`` at every corner.
+- fixed-code runs: the ``pa`` deck at fixed codes (``pewtank.pa.simulate``), outside
+  the make targets: the tt codes at -40 C with both supplies at 1.89 V, and the ss_cold
+  codes at ss_cold with VDD at 1.71 V and VDDPA at 1.89 V.
 
 Pins
 ----
@@ -43,7 +46,9 @@ Pins
    * - DUTY[3:0]
      - in
      - 0 to VDD
-     - duty code; the duty at G rises with the code
+     - duty code; the lowest codes give no pulse at G and no output, and from the first
+       code that pulses the duty at G rises with the code (the duty-law plot gives the
+       codes with no pulse at each corner)
    * - CTRIM[2:0]
      - in
      - 0 to VDD
@@ -55,26 +60,30 @@ Pins
    * - VDD
      - supply
      - 1.71 to 1.89 V
-     - drivers
+     - drivers; VDD and VDDPA are taken from the same supply; with VDD at 1.71 V under
+       VDDPA at 1.89 V the ss_cold codes widen the duty at G to 0.58 and take the peak
+       to 4.97 V, past the trim's 4.9 V (fixed-code runs, extracted)
    * - VDDPA
      - supply
      - 1.71 to 1.89 V
-     - drain
+     - drain; the same supply as VDD
    * - VSS
      - supply
      - 0
      - ground
 
-The codes are static pins, set from the transceiver's register file. Each corner's
-codes are those of the trim table. A duty code change while running is allowed but
+The codes are static pins, set from the transceiver's register file. Each part is
+trimmed at its own temperature and supply; the trim table's codes hold only at its four
+corners, and the tt codes trimmed at 25 C break the 5.0 V peak at -40 C and 1.89 V
+(5.05 V, fixed-code runs, extracted). A duty code change while running is allowed but
 not glitch-free.
 
 Results
 -------
 
 The trimmed whole circuit at each corner's own supply, extracted, from the
-trim-table run. The peak is judged at 1.89 V with the corner's codes. The model
-columns are the Verilog-A model at the same codes and supply.
+trim-table run. The peak is judged with both supplies at 1.89 V and the corner's codes.
+The model columns are the Verilog-A model at the same codes and supply.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +392,11 @@ code: lines from the model, dots extracted (duty-curves run).
 
 .. image:: plots/duty_law.png
 
-Duty at G against duty code at cap code 4 (duty bench of a sign-off run).
+Duty at G against duty code at cap code 4 (duty bench of the clean-clone sign-off run,
+schematic duty generator and predriver with the extracted final stages, switch and
+bank). The lowest codes give no pulse at G and no output: codes 0 to 3 at tt, 0 to 6 at
+ss_cold and 0 to 7 at ss_hot, and none at ff_cold (16 less the bench's codes_pulsing of
+12, 9, 8 and 16). The first code that pulses gives 0.234, 0.272, 0.289 and 0.217.
 
 .. image:: plots/layout_pt_switch.png
 

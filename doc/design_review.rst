@@ -8,7 +8,8 @@ plan and the specification, and R11 to R21 from the review of the first whole
 circuit. Nothing in those reviews was simulated by the reviewers. R22 to R33 come from
 the review of the circuit with the drawn switch, bank and final stages, which ran the
 landed circuit and copies of its benches; the rows below hold those that are covered,
-and the rest are listed in ``signoff/pending`` (``design_review_open``).
+and the rest are listed in ``signoff/pending`` (``design_review_open``). D1 comes
+from whole-circuit runs of uses that the datasheet's pin table allowed.
 
 .. list-table::
    :header-rows: 1
@@ -225,4 +226,9 @@ and the rest are listed in ``signoff/pending`` (``design_review_open``).
        they break the peak, at most four.
      - ``tests/test_trim.py``: a model whose peak is off by one and two codes either way,
        and off by four; row ``vds_peak`` at every corner at 1.89 V.
-
+   * - D1
+     - The pin tables allowed the tt codes at -40 C, VDD below VDDPA and duty codes
+       that give no pulse.
+     - medium
+     - Pins: a trim per part, one supply, the codes with no pulse.
+     - Datasheet's fixed-code runs; duty bench's ``codes_pulsing``.

@@ -39,8 +39,9 @@ from their own configurations, on extracted netlists. The whole configuration en
 SIGNOFF OPEN, with the rows that miss listed in `signoff/pending`, and `pt_switch`,
 `pt_capbank` and `pt_final` end in SIGNOFF PASS.
 
-Whole circuit after trim (`pa` bench; the peak at 1.89 V with the corner's codes). The
-model rows are the Verilog-A model at the same codes and supply, fitted in the same run:
+Whole circuit after trim (`pa` bench). The peak is judged with both supplies at 1.89 V
+and the corner's codes. The model rows are the Verilog-A model at the same codes and
+supply, fitted in the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
@@ -61,6 +62,7 @@ Duty bench, and the transient benches at 1.89 V:
 |---|---|---|---|---|---|
 | lowest duty at G | 0.234 | 0.272 | 0.289 | 0.217 | at most 0.30 |
 | highest duty at G | 0.519 | 0.568 | 0.511 | 0.555 | at least 0.45 |
+| duty codes with no pulse at G (16 less `codes_pulsing`) | 0 to 3 | 0 to 6 | 0 to 7 | none | |
 | largest step touching 0.30 to 0.45 | 0.030 | 0.061 | 0.046 | 0.037 | at most 0.05 |
 | whole-run peak V_ds, clock held high / low (V) | | | 4.54 / 4.54 | 5.10 / 4.96 | at most 5.0 |
 | output 40 ns after the clock resumes, held high / low (dB) | | | -4.29 / -5.00 | -0.002 / -0.007 | within 0.5 |
@@ -149,11 +151,11 @@ datasheet's plots.
 |---|---|---|---|
 | CLK | in | 0 to VDD | carrier clock, 2.4 GHz, 50 % duty |
 | EN | in | 0 to VDD | 1 ramps the amplifier on, 0 ramps it off and then holds G low |
-| DUTY[3:0] | in | 0 to VDD | duty code, duty at G rises with code |
+| DUTY[3:0] | in | 0 to VDD | duty code; the lowest codes give no pulse at G and no output, and from the first code that pulses the duty at G rises with the code (the duty bench's table above gives the codes with no pulse) |
 | CTRIM[2:0] | in | 0 to VDD | capacitance code, capacitance at X rises with code |
 | RFOUT | out | about +-2.8 V around 0 | AC-coupled output to the 50 ohm load |
-| VDD | supply | 1.71 to 1.89 V | driver supply |
-| VDDPA | supply | 1.71 to 1.89 V | drain supply |
+| VDD | supply | 1.71 to 1.89 V | driver supply; VDD and VDDPA are taken from the same supply; with VDD at 1.71 V under VDDPA at 1.89 V the ss_cold codes widen the duty at G to 0.58 and take the peak to 4.97 V, past the trim's 4.9 V (the datasheet's fixed-code runs) |
+| VDDPA | supply | 1.71 to 1.89 V | drain supply, the same supply as VDD |
 | VSS | supply | 0 | ground |
 
 ## Layout of the project
