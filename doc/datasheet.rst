@@ -21,9 +21,9 @@ geometry. The runs are on the sign-off's own benches, all but the last as make t
 - model-check run: ``make model-check`` at tt and ss_hot (``doc/model_check.rst``).
 - sweeps run: ``make sweeps`` at tt, -40, 25 and 85 C (``doc/sweeps.rst``).
 - duty-curves run: ``make duty-curves`` at every corner.
-- fixed-code runs: the ``pa`` deck at fixed codes (``pewtank.pa.simulate``), outside
-  the make targets: the tt codes at -40 C with both supplies at 1.89 V, and the ss_cold
-  codes at ss_cold with VDD at 1.71 V and VDDPA at 1.89 V.
+- fixed-code runs: the ``pa`` deck at fixed codes (``pewtank.pa.simulate``): the tt
+  codes at -40 C with both supplies at 1.89 V, and the ss_cold codes at ss_cold with VDD
+  at 1.71 V and VDDPA at 1.89 V.
 
 Pins
 ----

@@ -9,7 +9,7 @@ circuit. Nothing in those reviews was simulated by the reviewers. R22 to R33 com
 the review of the circuit with the drawn switch, bank and final stages, which ran the
 landed circuit and copies of its benches; the rows below hold those that are covered,
 and the rest are listed in ``signoff/pending`` (``design_review_open``). D1 comes
-from whole-circuit runs of uses that the datasheet's pin table allowed.
+from whole-circuit runs of uses that the pin tables allowed.
 
 .. list-table::
    :header-rows: 1
